@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+JOBS ?= 8
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test check clean
+
+# MAIN JOB
+all: netlists
+	signoff sim signoff/sram32x8.toml checkerboard --corner tt_1p20V_27C -j 1
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem can exit 0 without writing a netlist, so the output is checked for its subcircuit.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "no netlist for $*"; cat $@.log; rm -f $@; exit 1; }
+
+# TESTS
+test: netlists
+	$(PYTHON) tests/run_tests.py
+
+check: netlists test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+clean:
+	rm -rf build
