@@ -1,0 +1,192 @@
+sram32x8 standby leakage of the array, checkerboard and inverse, against a 6T array with the same periphery
+
+* SUPPLIES
+* Each array and the lone periphery have their own VDDA source.
+vdd_macro vdd_core 0 {vdd}
+vdda_macro vdda_core 0 {vdda}
+vdda_reference vdda_6t 0 {vdda}
+vdd_reference vdd_6t 0 {vdd}
+vdda_periphery vdda_p 0 {vdda}
+vdd_periphery vdd_p 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* STIMULUS
+* Two writes of row 0 with the data that it already holds, so the data registers end at
+* 00 (order 0) or FF (order 1) and the checkerboard is kept. Standby from 40 ns on, clock stopped.
+.param flip=0 order=0
+vclk clk_s 0 PWL(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 30n 0 30.05n {vdd} 40n {vdd} 40.05n 0)
+ven en_s 0 PWL(0 {vdd} 40n {vdd} 40.05n 0)
+vwe we_s 0 {vdd}
+va0 a0_s 0 PWL(0 {vdd*(1-order)} 20n {vdd*(1-order)} 20.05n {vdd*order} 40n {vdd*order} 40.05n 0)
+vd d_s 0 PWL(0 {vdd*abs(1-order-flip)} 20n {vdd*abs(1-order-flip)} 20.05n {vdd*abs(order-flip)})
+vlow low_s 0 0
+vtrim0 trim0_s 0 {vdd}
+
+* CIRCUIT
+.include $ROOT/benches/pin_drivers.inc
+.include $ROOT/spice/sram32x8.spice
+.include $ROOT/spice/control.spice
+.include $ROOT/spice/decoder.spice
+.include $ROOT/spice/column.spice
+
+xdrivers clk_s en_s we_s a0_s low_s low_s low_s low_s d_s d_s d_s d_s d_s d_s d_s d_s trim0_s low_s
++ CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 vdd_bench 0 pin_drivers
+xsram CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 q0 q1 q2 q3 q4 q5 q6 q7 TRIM0 TRIM1
++ vdd_core vdda_core 0 sram32x8
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+
+* 6T REFERENCE
+* Same periphery in standby (precharge on, amplifiers and drivers off), wordlines at VSS.
+.subckt column6t BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS
+xcell0 BL BLB VSS q0 qb0 VDDA VSS VSS bitcell6t
+xcell1 BL BLB VSS q1 qb1 VDDA VSS VSS bitcell6t
+xcell2 BL BLB VSS q2 qb2 VDDA VSS VSS bitcell6t
+xcell3 BL BLB VSS q3 qb3 VDDA VSS VSS bitcell6t
+xcell4 BL BLB VSS q4 qb4 VDDA VSS VSS bitcell6t
+xcell5 BL BLB VSS q5 qb5 VDDA VSS VSS bitcell6t
+xcell6 BL BLB VSS q6 qb6 VDDA VSS VSS bitcell6t
+xcell7 BL BLB VSS q7 qb7 VDDA VSS VSS bitcell6t
+xcell8 BL BLB VSS q8 qb8 VDDA VSS VSS bitcell6t
+xcell9 BL BLB VSS q9 qb9 VDDA VSS VSS bitcell6t
+xcell10 BL BLB VSS q10 qb10 VDDA VSS VSS bitcell6t
+xcell11 BL BLB VSS q11 qb11 VDDA VSS VSS bitcell6t
+xcell12 BL BLB VSS q12 qb12 VDDA VSS VSS bitcell6t
+xcell13 BL BLB VSS q13 qb13 VDDA VSS VSS bitcell6t
+xcell14 BL BLB VSS q14 qb14 VDDA VSS VSS bitcell6t
+xcell15 BL BLB VSS q15 qb15 VDDA VSS VSS bitcell6t
+xperiphery BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS column_periphery
+.ends column6t
+
+.subckt reference6t D SEL SELB VDD VDDA VSS
+xcol0 bl0 blb0 VSS VSS VSS SELB D data0 VDD VDDA VSS column6t
+xcol1 bl1 blb1 VSS VSS VSS SEL D data0 VDD VDDA VSS column6t
+xcol2 bl2 blb2 VSS VSS VSS SELB D data1 VDD VDDA VSS column6t
+xcol3 bl3 blb3 VSS VSS VSS SEL D data1 VDD VDDA VSS column6t
+xcol4 bl4 blb4 VSS VSS VSS SELB D data2 VDD VDDA VSS column6t
+xcol5 bl5 blb5 VSS VSS VSS SEL D data2 VDD VDDA VSS column6t
+xcol6 bl6 blb6 VSS VSS VSS SELB D data3 VDD VDDA VSS column6t
+xcol7 bl7 blb7 VSS VSS VSS SEL D data3 VDD VDDA VSS column6t
+xcol8 bl8 blb8 VSS VSS VSS SELB D data4 VDD VDDA VSS column6t
+xcol9 bl9 blb9 VSS VSS VSS SEL D data4 VDD VDDA VSS column6t
+xcol10 bl10 blb10 VSS VSS VSS SELB D data5 VDD VDDA VSS column6t
+xcol11 bl11 blb11 VSS VSS VSS SEL D data5 VDD VDDA VSS column6t
+xcol12 bl12 blb12 VSS VSS VSS SELB D data6 VDD VDDA VSS column6t
+xcol13 bl13 blb13 VSS VSS VSS SEL D data6 VDD VDDA VSS column6t
+xcol14 bl14 blb14 VSS VSS VSS SELB D data7 VDD VDDA VSS column6t
+xcol15 bl15 blb15 VSS VSS VSS SEL D data7 VDD VDDA VSS column6t
+.ends reference6t
+
+* Column select of the macro's last access: A0 = order.
+vsel_6t sel_6t 0 {vdd*order}
+vselb_6t selb_6t 0 {vdd*(1-order)}
+vd_6t d_6t 0 {vdd*abs(order-flip)}
+xreference d_6t sel_6t selb_6t vdd_6t vdda_6t 0 reference6t
+
+* PERIPHERY ALONE
+* The 16 column peripheries without cells, in the same standby state, for the periphery share.
+.subckt periphery16 D SEL SELB VDD VDDA VSS
+xp0 bl0 blb0 VSS VSS VSS SELB D data0 VDD VDDA VSS column_periphery
+xp1 bl1 blb1 VSS VSS VSS SEL D data0 VDD VDDA VSS column_periphery
+xp2 bl2 blb2 VSS VSS VSS SELB D data1 VDD VDDA VSS column_periphery
+xp3 bl3 blb3 VSS VSS VSS SEL D data1 VDD VDDA VSS column_periphery
+xp4 bl4 blb4 VSS VSS VSS SELB D data2 VDD VDDA VSS column_periphery
+xp5 bl5 blb5 VSS VSS VSS SEL D data2 VDD VDDA VSS column_periphery
+xp6 bl6 blb6 VSS VSS VSS SELB D data3 VDD VDDA VSS column_periphery
+xp7 bl7 blb7 VSS VSS VSS SEL D data3 VDD VDDA VSS column_periphery
+xp8 bl8 blb8 VSS VSS VSS SELB D data4 VDD VDDA VSS column_periphery
+xp9 bl9 blb9 VSS VSS VSS SEL D data4 VDD VDDA VSS column_periphery
+xp10 bl10 blb10 VSS VSS VSS SELB D data5 VDD VDDA VSS column_periphery
+xp11 bl11 blb11 VSS VSS VSS SEL D data5 VDD VDDA VSS column_periphery
+xp12 bl12 blb12 VSS VSS VSS SELB D data6 VDD VDDA VSS column_periphery
+xp13 bl13 blb13 VSS VSS VSS SEL D data6 VDD VDDA VSS column_periphery
+xp14 bl14 blb14 VSS VSS VSS SELB D data7 VDD VDDA VSS column_periphery
+xp15 bl15 blb15 VSS VSS VSS SEL D data7 VDD VDDA VSS column_periphery
+.ends periphery16
+xperiphery d_6t sel_6t selb_6t vdd_p vdda_p 0 periphery16
+
+* START STATE
+.include $ROOT/benches/array_state.inc
+.include $ROOT/benches/reference_state.inc
+
+* ANALYSIS
+* The middle node of each access stack settles by leakage alone, so the figure is the mean
+* current over the last 2 us of a 20 us standby, and the drift from 10 us to 20 us shows it settled.
+.options method=gear klu noopiter
+.csparam vdda_level={vdda}
+.control
+let i_worst = 0
+let run = 0
+while run < 3
+  if run = 1
+    alterparam order=1
+    reset
+  end
+  if run = 2
+    alterparam order=0
+    alterparam flip=1
+    reset
+  end
+  save i(vdda_macro) i(vdda_reference) i(vdda_periphery)
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      save v(xsram.xcol{$c}.q{$r}) v(xsram.xcol{$c}.qb{$r})
+    end
+  end
+  tran 1n 20u
+  meas tran i_late avg i(vdda_macro) from=18u to=20u
+  meas tran i_mid avg i(vdda_macro) from=9u to=11u
+  meas tran i_6t avg i(vdda_reference) from=18u to=20u
+  meas tran i_periph avg i(vdda_periphery) from=18u to=20u
+  let split = vdda_level
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let cell = abs(v(xsram.xcol{$c}.q{$r}) - v(xsram.xcol{$c}.qb{$r}))
+      let last = cell[length(cell) - 1]
+      if last < split
+        let split = last
+      end
+    end
+  end
+  let i_array = -i_late
+  let drift = 100 * abs(i_late - i_mid) / abs(i_late)
+  echo "run $&run: flip order, array $&i_array A, 6T $&i_6t A, periphery $&i_periph A, drift $&drift %, split $&split V"
+  if run = 0
+    let ratio = i_late / i_6t
+    let share_periphery = i_periph / i_late
+  end
+  if i_array > i_worst
+    let i_worst = i_array
+  end
+  if run = 0
+    let split_worst = split
+    let drift_worst = drift
+  end
+  if split < split_worst
+    let split_worst = split
+  end
+  if drift > drift_worst
+    let drift_worst = drift
+  end
+  let run = run + 1
+end
+
+* MEASURES
+* No figure unless every cell kept its state (split above 0.9 VDDA).
+let split_ratio = split_worst / vdda_level
+echo "min_cell_split_v = $&split_worst"
+if split_ratio > 0.9
+  let i_array_ua = i_worst * 1e6
+  echo "i_array_ua = $&i_array_ua"
+  echo "ratio_6t = $&ratio"
+  echo "periphery_share = $&share_periphery"
+  echo "leakage_drift_pct = $&drift_worst"
+end
+.endc
+.end

@@ -1,0 +1,131 @@
+control and decoder power-up, clock running and stopped
+
+* SUPPLIES
+* No .ic: the state after the ramp is what the latches power up in. The ramp starts at 0 V so the
+* operating point sets no latch.
+.param ramp = 0.5u
+VDD vdd 0 PWL(0 0 {ramp} {vdd})
+
+* STIMULUS
+* The clock runs at 20 ns in the first pass and is held low in the second. Its driver sits on the
+* ramped supply so that its swing follows VDD, as it would on the chip.
+.param clock_on = 1
+VCLK clk_source 0 PULSE(0 {vdd * clock_on} 10n 100p 100p 9.9n 20n)
+RCLK clk_source clk_drive 2k
+xclock_driver clk clk_drive vdd 0 sg13g2_buf_2
+REN en 0 2k
+RWE we 0 2k
+RA0 a0 vdd 2k
+RA1 a1 vdd 2k
+RA2 a2 0 2k
+RA3 a3 vdd 2k
+RA4 a4 0 2k
+RD0 d0 0 2k
+RD1 d1 vdd 2k
+RD2 d2 0 2k
+RD3 d3 vdd 2k
+RD4 d4 0 2k
+RD5 d5 vdd 2k
+RD6 d6 0 2k
+RD7 d7 vdd 2k
+RTRIM0 trim0 vdd 2k
+RTRIM1 trim1 0 2k
+
+* CIRCUIT
+.include $ROOT/spice/control.spice
+.include $ROOT/spice/decoder.spice
+xcontrol clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 ra1 ra2 ra3 ra4 sel selb
++ dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 pre_n wlen sae wden le vdd 0 control
+xdecoder ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
+
+* LOADS
+* Estimates until the column is drawn: 64 access gates of 0.3 fF on each wordline, 3 fF of
+* precharge gate per column on PRE_N, 2 fF per mux leg on SAE, WDEN, SEL and SELB, and
+* two write drivers on each data register, each with 10 fF of wire on the shared nets.
+Cgate0 wl0 0 19.2f
+Cgate1 wl1 0 19.2f
+Cgate2 wl2 0 19.2f
+Cgate3 wl3 0 19.2f
+Cgate4 wl4 0 19.2f
+Cgate5 wl5 0 19.2f
+Cgate6 wl6 0 19.2f
+Cgate7 wl7 0 19.2f
+Cgate8 wl8 0 19.2f
+Cgate9 wl9 0 19.2f
+Cgate10 wl10 0 19.2f
+Cgate11 wl11 0 19.2f
+Cgate12 wl12 0 19.2f
+Cgate13 wl13 0 19.2f
+Cgate14 wl14 0 19.2f
+Cgate15 wl15 0 19.2f
+Cpre pre_n 0 58f
+Csae sae 0 42f
+Cwden wden 0 42f
+Csel sel 0 26f
+Cselb selb 0 26f
+Cle le 0 26f
+Cdr0 dr0 0 5f
+Cdr1 dr1 0 5f
+Cdr2 dr2 0 5f
+Cdr3 dr3 0 5f
+Cdr4 dr4 0 5f
+Cdr5 dr5 0 5f
+Cdr6 dr6 0 5f
+Cdr7 dr7 0 5f
+
+* ANALYSIS
+* The run ends 250 ns after the supply passes 90 %.
+.options method=gear reltol=1e-4
+.tran 1n 0.7u
+.csparam supply_90 = {0.9 * vdd}
+.csparam pre_on = {0.1 * vdd}
+
+* MEASURES
+.control
+save vdd clk pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+let worst = -1
+let ok = 1
+foreach pass 1 2
+  if $pass eq 2
+    alterparam clock_on = 0
+    reset
+  end
+  run
+  rusage time
+  meas tran supply_up when v(vdd)=$&supply_90 rise=1
+  let from_time = supply_up
+  let pass_peak = -1
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran peak max v(wl$row) from=$&from_time to=0.7u
+    if peak > pass_peak
+      let pass_peak = peak
+    end
+  end
+  meas tran pre_n_end find v(pre_n) at=0.69u
+  meas tran clock_peak max v(clk) from=$&from_time to=0.7u
+  if $pass eq 1
+    if clock_peak < $&supply_90
+      echo "pass 1: the clock did not run"
+      let ok = 0
+    end
+  else
+    if clock_peak > $&pre_on
+      echo "pass 2: the clock did not stop"
+      let ok = 0
+    end
+  end
+  echo "pass $pass: highest wordline $&pass_peak V, PRE_N at the end $&pre_n_end V"
+  if pre_n_end > $&pre_on
+    echo "pass $pass: precharge still off at the end of the run"
+    let ok = 0
+  end
+  if pass_peak > worst
+    let worst = pass_peak
+  end
+end
+if ok
+  let wl_max_mv = 1000 * worst
+  print wl_max_mv
+end
+.endc
+.end
