@@ -53,10 +53,10 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=gear klu noopiter
+.options method=trap klu noopiter
 .control
 save v(CLK) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 20p 250n
+tran 0.2n 250n
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(CLK) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

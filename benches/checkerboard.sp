@@ -52,16 +52,16 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=gear klu noopiter
+.options method=trap klu noopiter
 .csparam vdd_level={vdd}
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 50p 2570n
+tran 0.5n 2570n
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * MEASURES
 * Each read cycle k is checked just before the next clock edge, at (k+1)*20 ns + 9 ns.
-let step = 50e-12
+let step = 0.5e-9
 let passed = 0
 let checked = 0
 let k = 0

@@ -11,14 +11,12 @@ vdd_periphery vdd_p 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * STIMULUS
-* Two writes of row 0 with the data that it already holds, so the data registers end at
-* 00 (order 0) or FF (order 1) and the checkerboard is kept. Standby from 40 ns on, clock stopped.
-.param flip=0 order=0
-vclk clk_s 0 PWL(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 30n 0 30.05n {vdd} 40n {vdd} 40.05n 0)
-ven en_s 0 PWL(0 {vdd} 40n {vdd} 40.05n 0)
-vwe we_s 0 {vdd}
-va0 a0_s 0 PWL(0 {vdd*(1-order)} 20n {vdd*(1-order)} 20.05n {vdd*order} 40n {vdd*order} 40.05n 0)
-vd d_s 0 PWL(0 {vdd*abs(1-order-flip)} 20n {vdd*abs(1-order-flip)} 20.05n {vdd*abs(order-flip)})
+* Standby from the start: EN low and the clock stopped. The data registers are set to 00 or
+* FF directly (parameter data), so no access disturbs the middle nodes of the cell stacks.
+.param flip=0 data=0
+vclk clk_s 0 0
+ven en_s 0 0
+vwe we_s 0 0
 vlow low_s 0 0
 vtrim0 trim0_s 0 {vdd}
 
@@ -29,7 +27,7 @@ vtrim0 trim0_s 0 {vdd}
 .include $ROOT/spice/decoder.spice
 .include $ROOT/spice/column.spice
 
-xdrivers clk_s en_s we_s a0_s low_s low_s low_s low_s d_s d_s d_s d_s d_s d_s d_s d_s trim0_s low_s
+xdrivers clk_s en_s we_s low_s low_s low_s low_s low_s low_s low_s low_s low_s low_s low_s low_s low_s trim0_s low_s
 + CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 vdd_bench 0 pin_drivers
 xsram CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 q0 q1 q2 q3 q4 q5 q6 q7 TRIM0 TRIM1
 + vdd_core vdda_core 0 sram32x8
@@ -83,10 +81,10 @@ xcol14 bl14 blb14 VSS VSS VSS SELB D data7 VDD VDDA VSS column6t
 xcol15 bl15 blb15 VSS VSS VSS SEL D data7 VDD VDDA VSS column6t
 .ends reference6t
 
-* Column select of the macro's last access: A0 = order.
-vsel_6t sel_6t 0 {vdd*order}
-vselb_6t selb_6t 0 {vdd*(1-order)}
-vd_6t d_6t 0 {vdd*abs(order-flip)}
+* Column select and data as in the macro's registers.
+vsel_6t sel_6t 0 0
+vselb_6t selb_6t 0 {vdd}
+vd_6t d_6t 0 {vdd*data}
 xreference d_6t sel_6t selb_6t vdd_6t vdda_6t 0 reference6t
 
 * PERIPHERY ALONE
@@ -114,22 +112,27 @@ xperiphery d_6t sel_6t selb_6t vdd_p vdda_p 0 periphery16
 * START STATE
 .include $ROOT/benches/array_state.inc
 .include $ROOT/benches/reference_state.inc
+.ic v(xsram.xcontrol.xreg_d0.net5)={vdd*data} v(xsram.xcontrol.xreg_d1.net5)={vdd*data}
+.ic v(xsram.xcontrol.xreg_d2.net5)={vdd*data} v(xsram.xcontrol.xreg_d3.net5)={vdd*data}
+.ic v(xsram.xcontrol.xreg_d4.net5)={vdd*data} v(xsram.xcontrol.xreg_d5.net5)={vdd*data}
+.ic v(xsram.xcontrol.xreg_d6.net5)={vdd*data} v(xsram.xcontrol.xreg_d7.net5)={vdd*data}
 
 * ANALYSIS
-* The middle node of each access stack settles by leakage alone, so the figure is the mean
-* current over the last 2 us of a 20 us standby, and the drift from 10 us to 20 us shows it settled.
-.options method=gear klu noopiter
+* The middle node of each access stack settles by leakage alone. It starts from the operating
+* point, where it is at its balance, and the drift of the current from 10 us to 20 us shows it
+* stays there. Runs: checkerboard with the registers at 00, at FF, then the inverse at 00.
+.options method=trap klu noopiter
 .csparam vdda_level={vdda}
 .control
 let i_worst = 0
 let run = 0
 while run < 3
   if run = 1
-    alterparam order=1
+    alterparam data=1
     reset
   end
   if run = 2
-    alterparam order=0
+    alterparam data=0
     alterparam flip=1
     reset
   end
@@ -139,7 +142,7 @@ while run < 3
       save v(xsram.xcol{$c}.q{$r}) v(xsram.xcol{$c}.qb{$r})
     end
   end
-  tran 1n 20u
+  tran 100n 20u
   meas tran i_late avg i(vdda_macro) from=18u to=20u
   meas tran i_mid avg i(vdda_macro) from=9u to=11u
   meas tran i_6t avg i(vdda_reference) from=18u to=20u
@@ -156,7 +159,7 @@ while run < 3
   end
   let i_array = -i_late
   let drift = 100 * abs(i_late - i_mid) / abs(i_late)
-  echo "run $&run: flip order, array $&i_array A, 6T $&i_6t A, periphery $&i_periph A, drift $&drift %, split $&split V"
+  echo "run $&run: array $&i_array A, 6T $&i_6t A, periphery $&i_periph A, drift $&drift %, split $&split V"
   if run = 0
     let ratio = i_late / i_6t
     let share_periphery = i_periph / i_late

@@ -39,17 +39,22 @@ Xleg sel sae wden sa_out sae_col wden_col dout vdd 0 mux_leg
 Xamp bl blb sae_col sa_out vdd 0 sense_amp
 Xdriver bl blb data wden_col vdd 0 write_driver
 Xlatch dout le q vdd 0 dout
+* bitline estimate, 16 cells of wire and junctions
 CBL bl 0 20f
 CBLB blb 0 20f
+* data line estimate, 40 um of wire
 CDOUT dout 0 6f
 CQ q 0 10f
+* The latch starts low in every comparison, because the last result moves the threshold by about 1 mV.
 .ic v(sa_out)=0 v(xamp.out_b)={vdd} v(xlatch.hold)={vdd}
+
+* ANALYSIS
+* one transient a comparison, sent through the pipe
 .end
 """
 
-# the bitline estimate is 16 cells of wire (8 fF) and junctions, about 20 fF a line
-# the data line estimate is 40 um of wire, about 6 fF
-
+# Only the sources are altered between comparisons, so the mismatch drawn when the
+# deck was read stays the same for the whole search.
 COMPARE = """destroy all
 alter vbl dc = {bl}
 alter vblb dc = {blb}
@@ -94,7 +99,11 @@ class Simulator:
             self.process.stdin.close()
         except BrokenPipeError:
             pass
-        self.process.wait(timeout=30)
+        try:
+            self.process.wait(timeout=30)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
 
 
 def main():
@@ -125,15 +134,14 @@ def main():
             simulator.close()
             (folder / "offset_steps.txt").write_text("\n".join(steps) + "\n")
 
-    # BL must exceed BLB by the threshold for OUT to rise, so the input offset is its negative
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"comparisons: {count}, ngspice cpu {cpu.ru_utime + cpu.ru_stime:.2f} s")
-    print(f"offset_mv = {-threshold * 1e3:.3f}")
+    print(f"offset_mv = {threshold * 1e3:.3f}")  # BL - BLB at which OUT turns high
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SearchError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (SearchError, KeyError, OSError, ValueError) as error:
         print(f"offset search failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -45,12 +45,12 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=gear klu noopiter
+.options method=trap klu noopiter
 .csparam vdd_level={vdd}
 .csparam vdda_level={vdda}
 .control
 save i(vdd_macro) i(vdda_macro) v(q0) v(q1)
-tran 20p 330n
+tran 0.2n 330n
 
 * MEASURES
 * Power over cycles 2 to 15 (40 ns to 320 ns), seven writes and seven reads.

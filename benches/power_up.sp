@@ -85,6 +85,7 @@ Cdr7 dr7 0 5f
 save vdd clk pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 let worst = -1
 let ok = 1
+* alterparam and reset keep the mismatch draw, so both passes see the same sample.
 foreach pass 1 2
   if $pass eq 2
     alterparam clock_on = 0

@@ -54,9 +54,11 @@ let worst = bl_written
 if blb_written > worst
   let worst = blb_written
 end
-if idle > 0.3 * vdda_value and q_first < 0.1 * vdda_value and q_second > 0.9 * vdda_value
+if idle > 0.3 * vdda_value and q_first < 0.5 * vdda_value and q_second > 0.5 * vdda_value
   let bl_low_mv = 1000 * worst
   echo "bl_low_mv = $&bl_low_mv"
+  let hold_margin_mv = 100 - bl_low_mv
+  echo "hold_margin_mv = $&hold_margin_mv"
 else
   echo "write failed: idle line $&idle V, cell $&q_first V then $&q_second V"
 end

@@ -28,12 +28,12 @@ T {0.4/0.13, gate for column enable} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNSAEA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=SAE}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=sae_b}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=sae_mid}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=sae_b_mid}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
 T {0.4/0.13, gate for column enable} 860 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNSAEB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=SEL}
-C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=sae_mid}
+C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=sae_b_mid}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {0.4/0.13, gate for column enable} 1260 45 0 0 0.2 0.2 {}
@@ -64,12 +64,12 @@ T {0.3/0.13, gate for column enable} 1260 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNWRA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l33 lab=WDEN}
 C {lab_pin.sym} 20 470 0 1 {name=l34 lab=wden_b}
-C {lab_pin.sym} 20 530 0 1 {name=l35 lab=wr_mid}
+C {lab_pin.sym} 20 530 0 1 {name=l35 lab=wden_b_mid}
 C {lab_pin.sym} 20 500 0 1 {name=l36 lab=VSS}
 T {0.3/0.13, gate for column enable} 60 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MNWRB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 500 0 0 {name=l37 lab=SEL}
-C {lab_pin.sym} 420 470 0 1 {name=l38 lab=wr_mid}
+C {lab_pin.sym} 420 470 0 1 {name=l38 lab=wden_b_mid}
 C {lab_pin.sym} 420 530 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 500 0 1 {name=l40 lab=VSS}
 T {0.3/0.13, gate for column enable} 460 545 0 0 0.2 0.2 {}

@@ -10,12 +10,12 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=SAE_COL}
 C {opin.sym} -300 120 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=SAE_COL}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {0.3/0.13, narrow tail, low overdrive on inputs} 60 45 0 0 0.2 0.2 {}
+T {0.3/0.3, weak tail, inputs integrate at low overdrive} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MIN1 l=0.15u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=BL}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=drain_l}
@@ -28,18 +28,18 @@ C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=drain_r}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
 T {8.0/0.15, wide input pair, gain and area for offset} 860 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MX1 l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MX1 l=0.4u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=out_r}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=out_l}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=drain_l}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {2.0/0.5, latch, area for offset} 1260 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MX2 l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.0/0.4, latch, area for offset} 1260 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MX2 l=0.4u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l17 lab=out_l}
 C {lab_pin.sym} 20 220 0 1 {name=l18 lab=out_r}
 C {lab_pin.sym} 20 280 0 1 {name=l19 lab=drain_r}
 C {lab_pin.sym} 20 250 0 1 {name=l20 lab=VSS}
-T {2.0/0.5, latch, area for offset} 60 295 0 0 0.2 0.2 {}
+T {2.0/0.4, latch, area for offset} 60 295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPX1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 250 0 0 {name=l21 lab=out_r}
 C {lab_pin.sym} 420 220 0 1 {name=l22 lab=VDD}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 820 470 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 820 530 0 1 {name=l43 lab=drain_r}
 C {lab_pin.sym} 820 500 0 1 {name=l44 lab=VDD}
 T {0.3/0.13, reset, min L} 860 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPSET l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPSET l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=l45 lab=out_l}
 C {lab_pin.sym} 1220 470 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1220 530 0 1 {name=l47 lab=OUT}
 C {lab_pin.sym} 1220 500 0 1 {name=l48 lab=VDD}
-T {0.15/0.13, min load on latch node} 1260 545 0 0 0.2 0.2 {}
+T {0.3/0.13, min load on latch node} 1260 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MPSETF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l49 lab=out_b}
 C {lab_pin.sym} 20 720 0 1 {name=l50 lab=VDD}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 820 720 0 1 {name=l58 lab=set_mid}
 C {lab_pin.sym} 820 780 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l60 lab=VSS}
 T {0.15/0.13, min load, next to ground} 860 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=MPRST l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=MPRST l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=l61 lab=out_r}
 C {lab_pin.sym} 1220 720 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1220 780 0 1 {name=l63 lab=out_b}
 C {lab_pin.sym} 1220 750 0 1 {name=l64 lab=VDD}
-T {0.15/0.13, min load on latch node} 1260 795 0 0 0.2 0.2 {}
+T {0.3/0.13, min load on latch node} 1260 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPRSTF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l65 lab=OUT}
 C {lab_pin.sym} 20 970 0 1 {name=l66 lab=VDD}

@@ -17,7 +17,7 @@ CHECKED = {3: 1, 4: 0, 5: 1, 9: 0, 10: 1, 11: 0}
 def read_table(path):
     """Columns of an ngspice wrdata file with one time column and a header line."""
     lines = pathlib.Path(path).read_text().split("\n")
-    names = lines[0].split()
+    names = lines[0].lower().split()
     if not names or names[0] != "time":
         raise ValueError(f"{path}: no header with a time column")
     columns = {name: [] for name in names}

@@ -1,6 +1,3 @@
-"""Threshold search by bisection, and the reading of one latch decision."""
-
-
 class SearchError(RuntimeError):
     pass
 

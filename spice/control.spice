@@ -41,7 +41,7 @@ xsel SEL sel_reg VDD VSS sg13g2_buf_2
 xselb SELB sel_reg VDD VSS sg13g2_inv_2
 
 * TIMING LATCH
-* END_TAP clears the latch whatever state it powers up in, so no access can start without a clock edge.
+* END_TAP clears the latch, so a latch that powers up set ends its own access within one chain delay.
 xlatch ACT clock enable end_n VDD VSS sg13g2_dfrbpq_1
 xend end_n end_tap VDD VSS sg13g2_inv_2
 xprecharge PRE_N ACT VDD VSS sg13g2_buf_4
@@ -53,7 +53,7 @@ xsettle GO ACT VDD VSS sg13g2_dlygate4sd1_1
 * DELAY CHAIN
 xchain GO TRIM0 TRIM1 sae_tap end_tap VDD VSS delay_chain
 
-* READ AND WRITE ENABLES
+* ENABLES
 xread read we_reg VDD VSS sg13g2_inv_1
 xsae_gate sae_n sae_tap ACT read VDD VSS sg13g2_nand3_1
 xsae SAE sae_n VDD VSS sg13g2_inv_4

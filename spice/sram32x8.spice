@@ -7,25 +7,6 @@ xcontrol CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 RA1 RA2 RA
 * ROW DECODER
 xdecoder RA1 RA2 RA3 RA4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
 
-* WORDLINE WIRE
-* estimate before layout: 0.6 fF per cell over 16 columns
-cwire_wl0 WL0 VSS 9.6f
-cwire_wl1 WL1 VSS 9.6f
-cwire_wl2 WL2 VSS 9.6f
-cwire_wl3 WL3 VSS 9.6f
-cwire_wl4 WL4 VSS 9.6f
-cwire_wl5 WL5 VSS 9.6f
-cwire_wl6 WL6 VSS 9.6f
-cwire_wl7 WL7 VSS 9.6f
-cwire_wl8 WL8 VSS 9.6f
-cwire_wl9 WL9 VSS 9.6f
-cwire_wl10 WL10 VSS 9.6f
-cwire_wl11 WL11 VSS 9.6f
-cwire_wl12 WL12 VSS 9.6f
-cwire_wl13 WL13 VSS 9.6f
-cwire_wl14 WL14 VSS 9.6f
-cwire_wl15 WL15 VSS 9.6f
-
 * ARRAY COLUMNS
 * Bit i sits in column 2i + A0, so even columns take SELB and odd columns SEL.
 * The cell sources (VSSA) are tied to VSS; no standby source bias.

@@ -1,0 +1,113 @@
+Design notes
+============
+
+Each entry records a design failure met while building the macro: what failed, its cause
+and the fix. Figures come from schematic netlists with estimated wire loads, from the run
+named beside them.
+
+Device sweep and the choice of lengths
+--------------------------------------
+
+The off-current of single sg13_lv devices was swept against length and width before the
+cell was sized (device_sweep bench, Vgs = 0, |Vds| = VDD).
+
+.. list-table:: Off-current at ff_1p32V_85C
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Ioff (nA)
+   * - NMOS
+     - 0.15/0.13
+     - 0.52
+   * - NMOS
+     - 0.15/0.25
+     - 2.56
+   * - NMOS
+     - 0.15/0.5
+     - 5.5
+   * - NMOS
+     - 0.15/1
+     - 6.0
+   * - NMOS
+     - 0.15/2
+     - 4.7
+   * - NMOS
+     - 0.3/0.13
+     - 0.52
+   * - NMOS
+     - 1/0.13
+     - 1.87
+   * - PMOS
+     - 0.15/0.13
+     - 0.71
+   * - PMOS
+     - 0.15/0.5
+     - 0.12
+   * - PMOS
+     - 0.15/1
+     - 0.056
+
+The NMOS leaks more as it gets longer, up to about 1 um, because the halo implants lower
+its threshold with length. Narrow NMOS leak no more at 0.3 um than at 0.15 um. We therefore
+keep every NMOS of the cell at L = 0.13 um and make the pull-up a long, narrow PMOS. At
+tt_1p20V_27C gate tunnelling is a large part of the cell current, so the pull-down stays
+at 0.15 um (0.3 um leaks 5.7 pA against 3.5 pA at tt and doubles the gate leakage).
+
+With these sizes one cell leaks 0.80 nA at ff_1p32V_85C (cell_leakage bench), against
+3.3 nA budgeted. No standby source bias is needed, and VSSA is tied to VSS in the macro.
+
+Cell sizing
+-----------
+
+- A first cell with a 0.3/0.13 um pull-down and a 0.15/1.0 um pull-up drew 22 pA at
+  tt_1p20V_27C, a ratio to the 6T cell of 0.91. Gate tunnelling of the long pull-up and the
+  wide pull-down dominated. The pull-down went to 0.15 um and the pull-up was shortened.
+- A 0.15/0.7 um pull-up left wtv at ss_1p08V_m20C at 249 mV (mean minus 3 sigma), only
+  14 mV over the 235 mV design target, and a 0.15/1.0 um pull-up dropped rsnm at
+  ff_1p32V_85C to 100 mV. The pull-up is 0.15/0.85 um, which leaves about 27 mV on wtv and
+  21 mV on rsnm above the design targets.
+- The worst read margin is at ff_1p32V_85C (rsnm at 1.08 V: 106 mV), not at fs_1p08V_85C
+  (123 mV) as the plan expected.
+- The 8T/6T cell ratio at tt_1p20V_27C is 0.86. The stack removes only the leakage of one
+  access device (about 2.3 pA) from a cell current of about 14 pA, most of which is gate
+  and off leakage of the cross-coupled pair. Twelve sizings gave at best 0.83, so the
+  stretch row leakage_vs_6t (0.8) is not met.
+
+Row decoder and delay chain
+---------------------------
+
+- With equal stage lengths the first trim step (00 to 01) was 117 ps against about 200 ps
+  for the others, because the long head stages slow the first tap's edge and the tail loads
+  the last tap. Each stage pair now has its own length (0.42, 0.36, 0.30 and 0.27 um),
+  which gives 0.75, 1, 1.24 and 1.53 times the code-01 delay at tt.
+- A 2.4 um output PMOS gave a wordline rise of 113 ps against 100 ps. It is 3.0 um now
+  (99 ps).
+- The taps fall with IN, so END_TAP stays high for only about 0.4 ns, long enough to reset
+  the timing latch in every run so far. The pulse width is not printed as a figure.
+- The plan resets the timing latch a short delay after SAE on reads. Here END_TAP ends
+  every access, reads and writes alike, so one path resets the latch and also clears it at
+  power-up.
+
+Simulation
+----------
+
+- The operating point of the whole macro with every cell set by .ic did not converge:
+  Newton failed and dynamic gmin stepping ran for more than 5 minutes. The same macro
+  without .ic converged in 15 s with every cell balanced. KLU with noopiter (straight to
+  gmin stepping) converges in about 40 s at tt, so the macro benches use it.
+- Gear integration stopped with "timestep too small" 1.9 ns into the first write of 00
+  over FF in the access bench, at the same time point with the sparse and the KLU solver
+  and with abstol 1e-14. reltol 1e-4 passed but was 2.7 times slower; trapezoidal
+  integration passed at the default tolerance and is used in the macro benches.
+- A transient step of 20 ps (tran's tstep caps the internal step in ngspice) gave 4,000
+  time points for 80 ns of the window bench. With 0.2 ns the split at SAE moved by less
+  than 7 mV of 890 mV and the run took a third of the time.
+- The stack middle nodes settle by leakage alone (0.24 V in 20 us at tt from a node set
+  away from balance). The leakage bench therefore starts in standby from the operating
+  point, with the data registers set by .ic instead of written, and takes the mean over
+  the last 2 us of a 20 us standby.
+- Two of 10 power_up samples at ss_1p08V_m20C stopped with "timestep too small" at the
+  clock driver during the ramp. reltol 1e-4 with gear fixed it.
+- In the wtv bench one ff sample stopped with "timestep too small" on the bitline at the
+  flip. abstol 1e-14 fixed it and moved the other results by less than 0.1 mV.
