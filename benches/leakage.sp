@@ -124,7 +124,10 @@ xperiphery d_6t sel_6t selb_6t vdd_p vdda_p 0 periphery16
 .options method=trap klu noopiter
 .csparam vdda_level={vdda}
 .control
-let i_worst = 0
+* Figures are carried between runs in variables, since each run's vectors stay in its own plot.
+set i_worst = 0
+set split_worst = 10
+set drift_worst = 0
 let run = 0
 while run < 3
   if run = 1
@@ -147,7 +150,7 @@ while run < 3
   meas tran i_mid avg i(vdda_macro) from=9u to=11u
   meas tran i_6t avg i(vdda_reference) from=18u to=20u
   meas tran i_periph avg i(vdda_periphery) from=18u to=20u
-  let split = vdda_level
+  let split = 10
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let cell = abs(v(xsram.xcol{$c}.q{$r}) - v(xsram.xcol{$c}.qb{$r}))
@@ -162,34 +165,32 @@ while run < 3
   echo "run $&run: array $&i_array A, 6T $&i_6t A, periphery $&i_periph A, drift $&drift %, split $&split V"
   if run = 0
     let ratio = i_late / i_6t
-    let share_periphery = i_periph / i_late
+    let share = i_periph / i_late
+    set ratio_text = "$&ratio"
+    set share_text = "$&share"
   end
-  if i_array > i_worst
-    let i_worst = i_array
+  if i_array > $i_worst
+    set i_worst = "$&i_array"
   end
-  if run = 0
-    let split_worst = split
-    let drift_worst = drift
+  if split < $split_worst
+    set split_worst = "$&split"
   end
-  if split < split_worst
-    let split_worst = split
-  end
-  if drift > drift_worst
-    let drift_worst = drift
+  if drift > $drift_worst
+    set drift_worst = "$&drift"
   end
   let run = run + 1
 end
 
 * MEASURES
 * No figure unless every cell kept its state (split above 0.9 VDDA).
-let split_ratio = split_worst / vdda_level
-echo "min_cell_split_v = $&split_worst"
+echo "min_cell_split_v = $split_worst"
+let split_ratio = $split_worst / vdda_level
 if split_ratio > 0.9
-  let i_array_ua = i_worst * 1e6
+  let i_array_ua = $i_worst * 1e6
   echo "i_array_ua = $&i_array_ua"
-  echo "ratio_6t = $&ratio"
-  echo "periphery_share = $&share_periphery"
-  echo "leakage_drift_pct = $&drift_worst"
+  echo "ratio_6t = $ratio_text"
+  echo "periphery_share = $share_text"
+  echo "leakage_drift_pct = $drift_worst"
 end
 .endc
 .end

@@ -42,8 +42,13 @@ xselb SELB sel_reg VDD VSS sg13g2_inv_2
 
 * TIMING LATCH
 * END_TAP clears the latch, so a latch that powers up set ends its own access within one chain delay.
-xlatch ACT clock enable end_n VDD VSS sg13g2_dfrbpq_1
+* The clear is held back by about 0.7 ns at tt so that LE stays open after the amplifier and
+* the data line have settled (the amplifier takes about 0.6 ns from SAE_COL at tt).
 xend end_n end_tap VDD VSS sg13g2_inv_2
+xclear_delay1 clear_d1 end_tap VDD VSS sg13g2_dlygate4sd3_1
+xclear_delay2 clear_d2 clear_d1 VDD VSS sg13g2_dlygate4sd3_1
+xclear clear_n clear_d2 VDD VSS sg13g2_inv_2
+xlatch ACT clock enable clear_n VDD VSS sg13g2_dfrbpq_1
 xprecharge PRE_N ACT VDD VSS sg13g2_buf_4
 
 * SETTLE DELAY
@@ -66,7 +71,10 @@ xwden WDEN wden_n VDD VSS sg13g2_inv_4
 
 * OUTPUT LATCH ENABLE
 * LE opens once the amplifiers have settled and closes with ACT, and never opens on a write.
-xsae_late sae_late SAE VDD VSS sg13g2_dlygate4sd1_1
+* Its delay from SAE (about 1 ns at tt) covers the amplifier, the mux leg and the data line.
+xsae_delay1 sae_d1 SAE VDD VSS sg13g2_dlygate4sd3_1
+xsae_delay2 sae_d2 sae_d1 VDD VSS sg13g2_dlygate4sd3_1
+xsae_late sae_late sae_d2 VDD VSS sg13g2_dlygate4sd1_1
 xle_gate le_n sae_late ACT VDD VSS sg13g2_nand2_1
 xle LE le_n VDD VSS sg13g2_inv_2
 .ends

@@ -1,0 +1,75 @@
+# sram32x8
+
+sram32x8 is a 256-bit single-port SRAM macro, 32 words of 8 bits, for the packet buffer of a
+low-power radio. It is built at transistor level from IHP SG13G2 sg13_lv devices and runs from
+1.08 to 1.32 V over -20 to 85 C. Its main figure is standby leakage: the radio keeps its packet
+buffer between bursts, so the retention current sets its sleep budget.
+
+The array is 16 rows by 16 columns of a stacked-access 8T cell. Each access device of a 6T core
+has a second NMOS in series, both on the wordline, so a precharged bitline sees two off devices
+in hold. A 2:1 column mux maps the 16 columns onto 8 data bits (bit i sits in column 2i + A0).
+Every access starts at the rising clock edge and is timed by an inverter delay chain from
+there.
+
+```
+             RA[4:1]       WL[15:0]
+  A,D,WE,EN ---> control ---> decoder ===========> +----------------------------------+
+  CLK ----->  input regs       2:4 x2 + 16 drivers | 16 x 16 array, stacked-access 8T |
+  TRIM[1:0] ->  timing latch, delay chain          +---- BL/BLB x16 ------------------+
+                  |  PRE_N WLEN SAE WDEN LE        | precharge + equalize   (VDDA)    |
+                  |  SEL SELB DR[7:0]              | mux leg: SAE_COL, WDEN_COL       |
+                  +------------------------------> | write driver x16, StrongARM x16  |
+                                                   +---- 8 data lines -> output latches -> Q[7:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | rising edge samples EN, WE, A and D and starts an access |
+| EN | input | access enable; the macro is in standby while it is low |
+| WE | input | 1 writes D, 0 reads into Q |
+| A[4:0] | input | A[4:1] selects the row, A[0] the column of each pair |
+| D[7:0] | input | write data |
+| Q[7:0] | output | read data, held until the next read completes |
+| TRIM[1:0] | input | sense-enable delay code, tied to 01 for every specification row |
+| VDD | supply | periphery |
+| VDDA | supply | array cells and bitline precharge |
+| VSS | ground | common ground and substrate |
+
+The subcircuit is `sram32x8` in spice/sram32x8.spice, with the ports in the order CLK EN WE
+A0..A4 D0..D7 Q0..Q7 TRIM0 TRIM1 VDD VDDA VSS.
+
+## Use
+
+```
+make          # builds every netlist and runs the checkerboard at tt_1p20V_27C
+make check    # what CI runs: the build, the project's tests and signoff run on every configuration
+```
+
+`make check` prints the project's own tests as 'N passed, N failed' and then runs `signoff run`
+on signoff/sram32x8.toml. The project needs these tools on the machine: ngspice 45, xschem, the
+IHP SG13G2 kit in $PDK_ROOT, Python 3 and `signoff`, the group's sign-off command. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+on signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics |
+| spice/ | the levels above: column, decoder, control and the macro |
+| benches/ | ngspice benches and the command bench of the amplifier offset |
+| scripts/ | measurement code (access time, SNM, offset search), the .ic generator and the schematic scripts |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tests/ | the project's own tests, with their inputs in tests/cases |
+| doc/ | design review table and design notes |
+
+Seven leaf schematics (wl_driver, predecoder, delay_chain, write_driver, sense_amp, mux_leg
+and dout) were typed out by the scripts in scripts/schematics, and a test checks that the
+scripts still write the committed files. The bitcells and the precharge were drawn by hand.
+The .ic files benches/*_state.inc are written by scripts/array_state.py.
