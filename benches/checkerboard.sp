@@ -16,13 +16,29 @@ va1 a1_s 0 PULSE(0 {vdd} 40n 50p 50p 39.95n 80n)
 va2 a2_s 0 PULSE(0 {vdd} 80n 50p 50p 79.95n 160n)
 va3 a3_s 0 PULSE(0 {vdd} 160n 50p 50p 159.95n 320n)
 va4 a4_s 0 PULSE(0 {vdd} 320n 50p 50p 319.95n 640n)
-vpass pass_s 0 PULSE(0 {vdd} 1280n 50p 50p 1300n 2600n)
 vtrim0 trim0_s 0 {vdd}
 vtrim1 trim1_s 0 0
 
 * Word data is A1 xor A0 (a physical checkerboard), inverted in the second pass.
-xparity parity_s a0_s a1_s vdd_bench 0 sg13g2_xor2_1
-xdata d_s parity_s pass_s vdd_bench 0 sg13g2_xor2_1
+* The data PWL below is typed out by scripts/checkerboard_data.py.
+vd d_s 0 PWL(0 {0*vdd}
++ 20n {0*vdd} 20.05n {1*vdd} 60n {1*vdd} 60.05n {0*vdd} 100n {0*vdd} 100.05n {1*vdd} 140n {1*vdd} 140.05n {0*vdd}
++ 180n {0*vdd} 180.05n {1*vdd} 220n {1*vdd} 220.05n {0*vdd} 260n {0*vdd} 260.05n {1*vdd} 300n {1*vdd} 300.05n {0*vdd}
++ 340n {0*vdd} 340.05n {1*vdd} 380n {1*vdd} 380.05n {0*vdd} 420n {0*vdd} 420.05n {1*vdd} 460n {1*vdd} 460.05n {0*vdd}
++ 500n {0*vdd} 500.05n {1*vdd} 540n {1*vdd} 540.05n {0*vdd} 580n {0*vdd} 580.05n {1*vdd} 620n {1*vdd} 620.05n {0*vdd}
++ 660n {0*vdd} 660.05n {1*vdd} 700n {1*vdd} 700.05n {0*vdd} 740n {0*vdd} 740.05n {1*vdd} 780n {1*vdd} 780.05n {0*vdd}
++ 820n {0*vdd} 820.05n {1*vdd} 860n {1*vdd} 860.05n {0*vdd} 900n {0*vdd} 900.05n {1*vdd} 940n {1*vdd} 940.05n {0*vdd}
++ 980n {0*vdd} 980.05n {1*vdd} 1020n {1*vdd} 1020.05n {0*vdd} 1060n {0*vdd} 1060.05n {1*vdd} 1100n {1*vdd} 1100.05n {0*vdd}
++ 1140n {0*vdd} 1140.05n {1*vdd} 1180n {1*vdd} 1180.05n {0*vdd} 1220n {0*vdd} 1220.05n {1*vdd} 1260n {1*vdd} 1260.05n {0*vdd}
++ 1280n {0*vdd} 1280.05n {1*vdd} 1300n {1*vdd} 1300.05n {0*vdd} 1340n {0*vdd} 1340.05n {1*vdd} 1380n {1*vdd} 1380.05n {0*vdd}
++ 1420n {0*vdd} 1420.05n {1*vdd} 1460n {1*vdd} 1460.05n {0*vdd} 1500n {0*vdd} 1500.05n {1*vdd} 1540n {1*vdd} 1540.05n {0*vdd}
++ 1580n {0*vdd} 1580.05n {1*vdd} 1620n {1*vdd} 1620.05n {0*vdd} 1660n {0*vdd} 1660.05n {1*vdd} 1700n {1*vdd} 1700.05n {0*vdd}
++ 1740n {0*vdd} 1740.05n {1*vdd} 1780n {1*vdd} 1780.05n {0*vdd} 1820n {0*vdd} 1820.05n {1*vdd} 1860n {1*vdd} 1860.05n {0*vdd}
++ 1900n {0*vdd} 1900.05n {1*vdd} 1940n {1*vdd} 1940.05n {0*vdd} 1980n {0*vdd} 1980.05n {1*vdd} 2020n {1*vdd} 2020.05n {0*vdd}
++ 2060n {0*vdd} 2060.05n {1*vdd} 2100n {1*vdd} 2100.05n {0*vdd} 2140n {0*vdd} 2140.05n {1*vdd} 2180n {1*vdd} 2180.05n {0*vdd}
++ 2220n {0*vdd} 2220.05n {1*vdd} 2260n {1*vdd} 2260.05n {0*vdd} 2300n {0*vdd} 2300.05n {1*vdd} 2340n {1*vdd} 2340.05n {0*vdd}
++ 2380n {0*vdd} 2380.05n {1*vdd} 2420n {1*vdd} 2420.05n {0*vdd} 2460n {0*vdd} 2460.05n {1*vdd} 2500n {1*vdd} 2500.05n {0*vdd}
++ 2540n {0*vdd} 2540.05n {1*vdd})
 
 * CIRCUIT
 .include $ROOT/benches/pin_drivers.inc
@@ -52,11 +68,16 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter
+.options method=trap klu noopiter cshunt=1e-17 abstol=1e-10 vntol=1e-5
 .csparam vdd_level={vdd}
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 0.5n 2570n
+set run_complete = 1
+let t_end = time[length(time) - 1]
+if t_end < 2569.9e-9
+  set run_complete = 0
+end
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * MEASURES
@@ -87,6 +108,10 @@ while k < 128
     let checked = checked + 8
   end
   let k = k + 1
+end
+* A transient that stopped early gives no figure.
+if $run_complete = 0
+  let passed = -1
 end
 echo "bits_checked = $&checked"
 echo "bits_passed = $&passed"

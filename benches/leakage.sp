@@ -121,7 +121,7 @@ xperiphery d_6t sel_6t selb_6t vdd_p vdda_p 0 periphery16
 * The middle node of each access stack settles by leakage alone. It starts from the operating
 * point, where it is at its balance, and the drift of the current from 10 us to 20 us shows it
 * stays there. Runs: checkerboard with the registers at 00, at FF, then the inverse at 00.
-.options method=trap klu noopiter
+.options method=trap klu noopiter cshunt=1e-17
 .csparam vdda_level={vdda}
 .control
 * Figures are carried between runs in variables, since each run's vectors stay in its own plot.

@@ -45,7 +45,7 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter
+.options method=trap klu noopiter cshunt=1e-17 abstol=1e-10 vntol=1e-5
 .csparam vdd_level={vdd}
 .csparam vdda_level={vdda}
 .control
@@ -70,6 +70,10 @@ while k < 16
     end
   end
   let k = k + 2
+end
+let t_end = time[length(time) - 1]
+if t_end < 329.9e-9
+  let good = 0
 end
 echo "reads_correct = $&good"
 * No figure unless all seven reads returned their data.

@@ -75,7 +75,7 @@ cq0 q0 0 10f
 .include $ROOT/benches/slice_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter
+.options method=trap klu noopiter cshunt=1e-17 abstol=1e-10 vntol=1e-5
 .csparam vdd_level={vdd}
 .csparam vdda_level={vdda}
 .control
@@ -120,6 +120,12 @@ foreach c 0
   if now0[length(now0) - 1] > 0.5 * vdda_level
     let flipped = flipped + 1
   end
+end
+* A transient that stopped early gives no figure.
+let t_end = time[length(time) - 1]
+if t_end < 79.9e-9
+  let fired = 0
+  let flipped = -1
 end
 echo "cells_flipped = $&flipped"
 if fired = 2

@@ -89,6 +89,19 @@ Row decoder and delay chain
   every access, reads and writes alike, so one path resets the latch and also clears it at
   power-up.
 
+Read timing
+-----------
+
+- The first control opened LE about 0.26 ns after SAE and closed it when END_TAP cleared the
+  timing latch, about 0.8 ns after SAE at tt. The amplifier takes about 0.6 ns from SAE_COL to
+  its output at tt, then the mux leg and the data line follow, so LE closed before the new
+  data reached the output latch. The access bench at tt_1p20V_27C and -20 C read no zero at
+  all, and the checkerboard at tt_1p20V_27C passed 504 of 512 bits. The amplifier is slow on
+  purpose, because its weak tail gives the low offset. LE now waits about 1 ns after SAE
+  (two dlygate4sd3 and one dlygate4sd1), and the clear of the timing latch is held back by
+  two dlygate4sd3 (about 0.7 ns at tt), so LE stays open for about 0.5 ns after the data has
+  arrived. The write window still ends at END_TAP.
+
 Simulation
 ----------
 
@@ -100,6 +113,11 @@ Simulation
   over FF in the access bench, at the same time point with the sparse and the KLU solver
   and with abstol 1e-14. reltol 1e-4 passed but was 2.7 times slower; trapezoidal
   integration passed at the default tolerance and is used in the macro benches.
+- With trapezoidal integration the checkerboard at tt_1p20V_27C still stopped once with
+  "timestep too small" 2 ns into the second write, and the same deck run to 60 ns passed,
+  so the failure depends on the sequence of time points. The macro benches add cshunt 1e-17
+  (0.01 fF on every node, against about 1 fF on the smallest cell nodes), which gives each
+  node a capacitance for the step control.
 - A transient step of 20 ps (tran's tstep caps the internal step in ngspice) gave 4,000
   time points for 80 ns of the window bench. With 0.2 ns the split at SAE moved by less
   than 7 mV of 890 mV and the run took a third of the time.

@@ -74,7 +74,8 @@ on transistors (schematic netlists with estimated wire loads).
        it, overruns CI.
      - The checkerboard has a time limit and no fault is aimed at it.
      - run times in README
-     - built; see README for the measured times
+     - open: the checkerboard takes about 33 minutes at tt_1p20V_27C on one core, over the
+       25 minutes planned; no fault is aimed at it
    * - DR8
      - medium
      - A met rsnm or wtv row fails after a new draw of seeds.

@@ -24,7 +24,37 @@ there.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (xschem leaf cells with estimated wire loads), run
+with `signoff sim signoff/sram32x8.toml BENCH --corner CORNER`, one bench at one corner; the
+sample count is the row's. Nothing here is extracted: the column is not drawn yet, so the rows
+that the specification sets on extracted transistors (access_time, sa_offset) are judged on
+the schematic for now.
+
+| Row | Limit | Figure | Corner, run |
+|---|---|---|---|
+| function_tt, checkerboard | 512 bits | FUNCTION_TT | tt_1p20V_27C, checkerboard |
+| access_time | at most 6 ns | 4.12 ns worst | ss_1p08V_m20C at 85 C, access (tt 2.80, ff 2.03, sf 3.40 ns) |
+| access_time_cold (stretch) | at most 4 ns | 3.27 ns | tt, 1.08 V, -20 C, access |
+| standby_leakage | at most 1 uA | 0.215 uA | ff_1p32V_85C, leakage |
+| leakage_vs_6t (stretch) | at most 0.8 | 0.873 (not met) | tt_1p20V_27C, leakage |
+| rsnm, mean - 3 sigma, 1.08 V | at least 60 mV | 105.6 mV worst | ff_1p32V_85C, rsnm, 40 samples (fs 123.4, tt 177.8 mV) |
+| wtv, mean - 3 sigma | at least 200 mV | 261.9 mV worst | ss_1p08V_m20C, wtv, 40 samples (sf 271.5 mV) |
+| sa_offset, sigma | at most 12 mV | 7.87 mV worst | ff_1p32V_85C, offset, 40 samples (tt 6.68 mV) |
+| active_power | at most 250 uW | 118.7 uW | tt_1p20V_27C, power |
+| power_up, highest wordline | at most 100 mV | 0.014 mV | ff_1p32V_85C, power_up, 10 samples (ss 0.007 mV) |
+| sae_split (own) | at least 100 mV | 589 mV | sf_1p08V_m20C, window, 40 samples |
+| write_window (own) | 2 of 2 cells | 2 | sf_1p08V_m20C, window, 40 samples |
+| write_hold (own) | margin at least 0 | 106 mV (bitline at -6 mV) | sf_1p08V_m20C, write_hold |
+| cell_leakage_ff (own) | at most 3.3 nA | 0.80 nA | ff_1p32V_85C, cell_leakage |
+| leakage_settled (own) | at most 2 % | 0 % | ff_1p32V_85C, leakage |
+
+Standby leakage at ff_1p32V_85C splits into 16 column peripheries (write drivers, amplifier
+inputs and precharge, 9.3 nA or 4.3 %) and the 256 cells with their access stacks (206 nA,
+0.80 nA a cell). The 6T array with the same periphery draws 308 nA there (ratio 0.70), and at
+tt_1p20V_27C the 8T array draws 4.01 nA against 4.59 nA. The rsnm and wtv rows were also run
+with a second seed base (`--seed 1`): rsnm 102.1 mV at ff and wtv 282.1 mV at ss.
+
+RUN_TIMES
 
 ## Pins
 
