@@ -53,7 +53,7 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter cshunt=1e-17 abstol=1e-10 vntol=1e-5
+.options method=trap klu noopiter abstol=1e-10 vntol=1e-5 xmu=0.4
 .control
 save v(CLK) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 0.2n 250n

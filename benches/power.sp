@@ -45,7 +45,7 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter cshunt=1e-17 abstol=1e-10 vntol=1e-5
+.options method=trap klu noopiter abstol=1e-10 vntol=1e-5 xmu=0.4
 .csparam vdd_level={vdd}
 .csparam vdda_level={vdda}
 .control

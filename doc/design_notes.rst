@@ -113,11 +113,17 @@ Simulation
   over FF in the access bench, at the same time point with the sparse and the KLU solver
   and with abstol 1e-14. reltol 1e-4 passed but was 2.7 times slower; trapezoidal
   integration passed at the default tolerance and is used in the macro benches.
-- With trapezoidal integration the checkerboard at tt_1p20V_27C still stopped once with
-  "timestep too small" 2 ns into the second write, and the same deck run to 60 ns passed,
-  so the failure depends on the sequence of time points. The macro benches add cshunt 1e-17
-  (0.01 fF on every node, against about 1 fF on the smallest cell nodes), which gives each
-  node a capacitance for the step control.
+- Trapezoidal integration still stopped now and then with "timestep too small", at a
+  different place for each corner and sample (2 ns into a write of the checkerboard at
+  tt_1p20V_27C, a read of the access bench at tt and -20 C, one window sample of 40 at
+  sf_1p08V_m20C), and every node of the macro rang by a few millivolts from step to step.
+  cshunt 1e-17 did not cure it. The macro benches now use damped trapezoidal steps
+  (xmu 0.4) with abstol 1e-10 A and vntol 10 uV. Each of the failing runs then passed, and
+  the split at SAE of the window sample moved by 3 mV of 640 mV. The leakage bench, whose
+  figure is a few picoamperes a device, keeps the default abstol.
+- The access time at tt_1p20V_27C and -20 C reads 2.57 ns with plain trapezoidal steps and
+  2.34 ns with the damped steps, so the numerical settings move it by about 9 %. A reference
+  run with tight tolerances is still to be made before the model takes its stages from it.
 - A transient step of 20 ps (tran's tstep caps the internal step in ngspice) gave 4,000
   time points for 80 ns of the window bench. With 0.2 ns the split at SAE moved by less
   than 7 mV of 890 mV and the run took a third of the time.
