@@ -121,6 +121,12 @@ Simulation
   (xmu 0.4) with abstol 1e-10 A and vntol 10 uV. Each of the failing runs then passed, and
   the split at SAE of the window sample moved by 3 mV of 640 mV. The leakage bench, whose
   figure is a few picoamperes a device, keeps the default abstol.
+- Even with damped steps the runs kept stopping, and the node that ngspice named was
+  nearly always the internal node of a kit buffer in the bench's pin drivers (the buffers
+  for EN, WE and CLK, and a kit XOR that formed the checkerboard data), whose inputs were
+  ideal sources. The bench now feeds each macro input from its source through 500 ohm and
+  types the data pattern out as a PWL, so no kit gate sits between an ideal source and the
+  macro.
 - The access time at tt_1p20V_27C and -20 C reads 2.57 ns with plain trapezoidal steps and
   2.34 ns with the damped steps, so the numerical settings move it by about 9 %. A reference
   run with tight tolerances is still to be made before the model takes its stages from it.
