@@ -127,6 +127,14 @@ Simulation
   ideal sources. The bench now feeds each macro input from its source through 500 ohm and
   types the data pattern out as a PWL, so no kit gate sits between an ideal source and the
   macro.
+- Still open: with source resistors the checkerboard still stopped with "timestep too
+  small" in the CI run of the whole configuration, at tt_1p20V_27C after 1.91 us (node CLK),
+  ss_1p08V_m20C after 0.53 us (the column-select register), ff_1p32V_85C after 0.15 us (D0)
+  and sf_1p08V_m20C after 2.01 us (CLK), while the access, window and power benches of the
+  same netlist finished. The named nodes are the macro's inputs or the registers just behind
+  them, so the next step is to look at the kit registers' input and clock nodes in these
+  runs. Gear with reltol 1e-4 ran through the one such failure that it was tried on (the
+  access bench at 131.8 ns), but takes 2.7 times as long, which would put the checkerboard at about 90 minutes a corner.
 - The access time at tt_1p20V_27C and -20 C reads 2.57 ns with plain trapezoidal steps and
   2.34 ns with the damped steps, so the numerical settings move it by about 9 %. A reference
   run with tight tolerances is still to be made before the model takes its stages from it.

@@ -74,8 +74,9 @@ on transistors (schematic netlists with estimated wire loads).
        it, overruns CI.
      - The checkerboard has a time limit and no fault is aimed at it.
      - run times in README
-     - open: the checkerboard takes about 33 minutes at tt_1p20V_27C on one core, over the
-       25 minutes planned; no fault is aimed at it
+     - open: the checkerboard takes 33 to 36 minutes a corner, over the 25 minutes planned,
+       and stops with "timestep too small" at four corners (see the design notes); the whole
+       CI run took 39 minutes; no fault is aimed at it
    * - DR8
      - medium
      - A met rsnm or wtv row fails after a new draw of seeds.
@@ -99,10 +100,11 @@ on transistors (schematic netlists with estimated wire loads).
      - high
      - No bench measured the bitline split at SAE with mismatch, so a sense delay that is
        too short passed every row.
-     - A bench reads one word of each column polarity in the macro at code 01, with
-       mismatch, and takes the split at each column's own SAE_COL.
+     - A bench runs bit 0 of the macro (control, decoder, delay chain at code 01, columns 0
+       and 1, the other columns as their gate load) with mismatch, reads both bitline
+       polarities and takes the split at each column's own SAE_COL.
      - window bench, own row sae_split (at least 100 mV, 40 samples, every corner)
-     - built
+     - built; met at tt (787 mV) and sf_1p08V_m20C (589 mV)
    * - S2
      - medium
      - All data bits of every functional test were equal, so swapped or bridged data
@@ -116,6 +118,6 @@ on transistors (schematic netlists with estimated wire loads).
      - The write window was never checked against a weak cell at sf_1p08V_m20C.
      - A transient write through the real END_TAP window, both data values, with
        mismatch.
-     - window bench, own row write_window (16 of 16 cells flipped, 40 samples, every
-       corner)
-     - built
+     - window bench, own row write_window (both written cells of bit 0 flipped, 40
+       samples, every corner)
+     - built; met at tt and sf_1p08V_m20C

@@ -24,37 +24,41 @@ there.
 
 ## Results
 
-All figures are from the schematic netlists (xschem leaf cells with estimated wire loads), run
-with `signoff sim signoff/sram32x8.toml BENCH --corner CORNER`, one bench at one corner; the
-sample count is the row's. Nothing here is extracted: the column is not drawn yet, so the rows
-that the specification sets on extracted transistors (access_time, sa_offset) are judged on
-the schematic for now.
+All figures are from the schematic netlists (xschem leaf cells with estimated wire loads).
+Unless the row says otherwise they come from one `make check` run of the whole configuration
+(`signoff run signoff/sram32x8.toml`), with the sample count of the row. Nothing here is
+extracted: the column is not drawn yet, so the rows that the specification sets on extracted
+transistors (access_time, sa_offset) are judged on the schematic for now.
 
-| Row | Limit | Figure | Corner, run |
+| Row | Limit | Figure | Corner |
 |---|---|---|---|
-| function_tt, checkerboard | 512 bits | FUNCTION_TT | tt_1p20V_27C, checkerboard |
-| access_time | at most 6 ns | 4.12 ns worst | ss_1p08V_m20C at 85 C, access (tt 2.80, ff 2.03, sf 3.40 ns) |
-| access_time_cold (stretch) | at most 4 ns | 3.27 ns | tt, 1.08 V, -20 C, access |
-| standby_leakage | at most 1 uA | 0.215 uA | ff_1p32V_85C, leakage |
-| leakage_vs_6t (stretch) | at most 0.8 | 0.873 (not met) | tt_1p20V_27C, leakage |
-| rsnm, mean - 3 sigma, 1.08 V | at least 60 mV | 105.6 mV worst | ff_1p32V_85C, rsnm, 40 samples (fs 123.4, tt 177.8 mV) |
-| wtv, mean - 3 sigma | at least 200 mV | 261.9 mV worst | ss_1p08V_m20C, wtv, 40 samples (sf 271.5 mV) |
-| sa_offset, sigma | at most 12 mV | 7.87 mV worst | ff_1p32V_85C, offset, 40 samples (tt 6.68 mV) |
-| active_power | at most 250 uW | 118.7 uW | tt_1p20V_27C, power |
-| power_up, highest wordline | at most 100 mV | 0.014 mV | ff_1p32V_85C, power_up, 10 samples (ss 0.007 mV) |
-| sae_split (own) | at least 100 mV | 589 mV | sf_1p08V_m20C, window, 40 samples |
-| write_window (own) | 2 of 2 cells | 2 | sf_1p08V_m20C, window, 40 samples |
-| write_hold (own) | margin at least 0 | 106 mV (bitline at -6 mV) | sf_1p08V_m20C, write_hold |
-| cell_leakage_ff (own) | at most 3.3 nA | 0.80 nA | ff_1p32V_85C, cell_leakage |
-| leakage_settled (own) | at most 2 % | 0 % | ff_1p32V_85C, leakage |
+| function_tt | 512 bits | not measured: ngspice stopped with "timestep too small" after 1.91 us | tt_1p20V_27C |
+| checkerboard | 512 bits | 512 at fs_1p08V_85C; not measured at the other four corners (same failure) | every corner |
+| access_time | at most 6 ns | 3.90 ns worst (tt 2.54 ns) | ss_1p08V_m20C, 85 C |
+| access_time_cold (stretch) | at most 4 ns | 3.04 ns | tt, 1.08 V, -20 C |
+| standby_leakage | at most 1 uA | 0.215 uA | ff_1p32V_85C |
+| leakage_vs_6t (stretch) | at most 0.8 | 0.873 (not met) | tt_1p20V_27C |
+| rsnm, mean - 3 sigma, 1.08 V | at least 60 mV | 105.6 mV worst | ff_1p32V_85C, 40 samples |
+| wtv, mean - 3 sigma | at least 200 mV | 261.9 mV worst | ss_1p08V_m20C, 40 samples |
+| sa_offset, sigma | at most 12 mV | 7.87 mV worst (5.93 mV least) | ff_1p32V_85C, 40 samples |
+| active_power | at most 250 uW | 119.4 uW | tt_1p20V_27C |
+| power_up, highest wordline | at most 100 mV | 0.014 mV | ff_1p32V_85C, 10 samples |
+| sae_split (own) | at least 100 mV | 787 mV at tt; 589 mV at sf_1p08V_m20C in a separate `signoff sim` run | 40 samples |
+| write_window (own) | 2 of 2 cells | 2 in every sample at tt and, in a separate run, at sf_1p08V_m20C | 40 samples |
+| write_hold (own) | margin at least 0 | 106 mV (bitline at -6 mV) | sf_1p08V_m20C |
+| cell_leakage_ff (own) | at most 3.3 nA | 0.80 nA | ff_1p32V_85C |
+| leakage_settled (own) | at most 2 % | 0.00002 % | tt and ff |
 
-Standby leakage at ff_1p32V_85C splits into 16 column peripheries (write drivers, amplifier
-inputs and precharge, 9.3 nA or 4.3 %) and the 256 cells with their access stacks (206 nA,
-0.80 nA a cell). The 6T array with the same periphery draws 308 nA there (ratio 0.70), and at
-tt_1p20V_27C the 8T array draws 4.01 nA against 4.59 nA. The rsnm and wtv rows were also run
-with a second seed base (`--seed 1`): rsnm 102.1 mV at ff and wtv 282.1 mV at ss.
+Standby leakage at ff_1p32V_85C splits into the 16 column peripheries (write drivers,
+amplifier inputs and precharge, 9.3 nA or 4.3 %) and the 256 cells with their access stacks
+(206 nA, 0.80 nA a cell). The 6T array with the same periphery draws 308 nA there (ratio
+0.70), and at tt_1p20V_27C the 8T array draws 4.01 nA against 4.59 nA. The rsnm and wtv rows
+were also run with a second seed base (`--seed 1`): rsnm 102.1 mV at ff and wtv 282.1 mV at ss.
 
-RUN_TIMES
+The checkerboard takes 36 minutes at fs_1p08V_85C in the CI run, with eight runs sharing eight
+cores, and took 33 minutes at tt_1p20V_27C alone with the earlier LE timing. The whole CI run
+(.ci/run on a clean clone) took 39 minutes. The sae_split and write_window rows were moved to
+every corner after that run, which adds 160 window runs of about 30 s each.
 
 ## Pins
 
