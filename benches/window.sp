@@ -87,6 +87,7 @@ tran 0.2n 80n
 
 * MEASURES
 * Split at the 50 % point of each column's own SAE_COL: even columns in cycle 2, odd in cycle 3.
+* A column counts as fired only if its SAE_COL rose within 10 ns of its read's clock edge.
 let half = vdd_level / 2
 let split_min = vdda_level
 let fired = 0
@@ -94,7 +95,9 @@ foreach c 0
   meas tran t_sae when v(xslice.xcol{$c}.xperiphery.sae_col)=$&half rise=1 td=50n
   let diff = v(xslice.blb{$c}) - v(xslice.bl{$c})
   meas tran split find diff at=$&t_sae
-  let fired = fired + 1
+  if t_sae > 50e-9 and t_sae < 50e-9 + 10e-9
+    let fired = fired + 1
+  end
   if split < split_min
     let split_min = split
   end
@@ -103,7 +106,9 @@ foreach c 1
   meas tran t_sae when v(xslice.xcol{$c}.xperiphery.sae_col)=$&half rise=1 td=70n
   let diff = v(xslice.bl{$c}) - v(xslice.blb{$c})
   meas tran split find diff at=$&t_sae
-  let fired = fired + 1
+  if t_sae > 70e-9 and t_sae < 70e-9 + 10e-9
+    let fired = fired + 1
+  end
   if split < split_min
     let split_min = split
   end
