@@ -68,7 +68,9 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter abstol=1e-10 vntol=1e-5 xmu=0.4
+* Gear steps with reltol 5e-4: trapezoidal steps, and gear steps at the default reltol, stopped
+* with "timestep too small" at one or more corners of this deck (doc/design_notes.rst).
+.options method=gear klu noopiter abstol=1e-10 vntol=1e-5 reltol=5e-4
 .csparam vdd_level={vdd}
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

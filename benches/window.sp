@@ -75,7 +75,9 @@ cq0 q0 0 10f
 .include $ROOT/benches/slice_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter abstol=1e-10 vntol=1e-5 xmu=0.4
+* Gear steps: trapezoidal steps stopped with "timestep too small" in 2 of 120 samples
+* (doc/design_notes.rst).
+.options method=gear klu noopiter abstol=1e-10 vntol=1e-5
 .csparam vdd_level={vdd}
 .csparam vdda_level={vdda}
 .control

@@ -127,14 +127,34 @@ Simulation
   ideal sources. The bench now feeds each macro input from its source through 500 ohm and
   types the data pattern out as a PWL, so no kit gate sits between an ideal source and the
   macro.
-- Still open: with source resistors the checkerboard still stopped with "timestep too
-  small" in the CI run of the whole configuration, at tt_1p20V_27C after 1.91 us (node CLK),
-  ss_1p08V_m20C after 0.53 us (the column-select register), ff_1p32V_85C after 0.15 us (D0)
-  and sf_1p08V_m20C after 2.01 us (CLK), while the access, window and power benches of the
-  same netlist finished. The named nodes are the macro's inputs or the registers just behind
-  them, so the next step is to look at the kit registers' input and clock nodes in these
-  runs. Gear with reltol 1e-4 ran through the one such failure that it was tried on (the
-  access bench at 131.8 ns), but takes 2.7 times as long, which would put the checkerboard at about 90 minutes a corner.
+- With source resistors the checkerboard still stopped with "timestep too small" in the CI
+  run of the whole configuration, at tt_1p20V_27C after 1.91 us, ss_1p08V_m20C after
+  0.53 us, ff_1p32V_85C after 0.15 us and sf_1p08V_m20C after 2.01 us, each 2.3 to 4 ns
+  after a rising clock edge; fs_1p08V_85C passed 512 of 512. The runs are repeatable: the
+  ff deck, run again by hand, stopped at the same 152.298 ns. A run of that deck that saved
+  every node showed an ordinary last accepted point: the clear-delay gates were switching,
+  the selected columns' write-enable nodes rang from step to step by about 50 mV around
+  VDD (1.38, 1.29, 1.33 V), and no node was more than 60 mV outside the rails. From that
+  point every retry failed, down to a step of 6e-22 s, with 100 Newton iterations a step as
+  with 10. The kit's MOS models are compiled Verilog-A (OSDI), which take the last Newton
+  iterate as their starting point and have no voltage limiting, so one diverged attempt
+  may spoil the retries; that reading comes from ngspice's OSDI loader and was not
+  checked further here. In the window bench (the bit-0 slice) 2 of 120 samples stopped the
+  same way (ff_1p32V_85C and fs_1p08V_85C, 0.2 ns after the inputs change), inside the kit
+  register, whose master stack node was 0.2 V below ground at the last accepted point.
+- Runs of the ff deck to 400 ns: the sparse solver, rshunt 1e12 and trapezoidal steps at
+  reltol 1e-4 or 3e-4 passed the stop at 152 ns; itl4 100 did not. Whole runs: rshunt 1e12
+  stopped at ss after 0.39 us and the sparse solver at sf after 0.15 us. Gear steps at the
+  default reltol (about as fast as the trapezoidal steps) gave 512 of 512 bits at tt, ss,
+  sf and ff and stopped at fs after 1.45 us; newtrunc left that run unchanged to the last
+  digit. Gear with reltol 5e-4 ran the fs deck past 1.87 us and the ff deck past 1.65 us
+  before those two runs were stopped, unfinished. The checkerboard now uses gear steps at
+  reltol 5e-4, and the window bench gear steps, with which its 120 samples at ss, ff and
+  fs all finished (the smallest split at SAE of a sample reads 4 to 73 mV higher with gear
+  steps than with trapezoidal ones, 35 mV on average, on splits of 650 to 1000 mV). The
+  access and power benches, whose decks finished at every corner in the CI run, keep the
+  damped trapezoidal steps. No circuit was changed for this, and a small change of the
+  netlist may bring the stop back.
 - The access time at tt_1p20V_27C and -20 C reads 2.57 ns with plain trapezoidal steps and
   2.34 ns with the damped steps, so the numerical settings move it by about 9 %. A reference
   run with tight tolerances is still to be made before the model takes its stages from it.
