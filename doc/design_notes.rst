@@ -153,8 +153,9 @@ Simulation
   fs all finished (the smallest split at SAE of a sample reads 4 to 73 mV higher with gear
   steps than with trapezoidal ones, 35 mV on average, on splits of 650 to 1000 mV). The
   access and power benches, whose decks finished at every corner in the CI run, keep the
-  damped trapezoidal steps. No circuit was changed for this, and a small change of the
-  netlist may bring the stop back.
+  damped trapezoidal steps. In the next CI run of the whole configuration the checkerboard
+  read 512 of 512 bits at all five corners and all 200 window samples finished. No circuit
+  was changed for this, and a small change of the netlist may bring the stop back.
 - The access time at tt_1p20V_27C and -20 C reads 2.57 ns with plain trapezoidal steps and
   2.34 ns with the damped steps, so the numerical settings move it by about 9 %. A reference
   run with tight tolerances is still to be made before the model takes its stages from it.

@@ -74,9 +74,9 @@ on transistors (schematic netlists with estimated wire loads).
        it, overruns CI.
      - The checkerboard has a time limit and no fault is aimed at it.
      - run times in README
-     - open: the checkerboard takes 33 to 36 minutes a corner, over the 25 minutes planned,
-       and stops with "timestep too small" at four corners (see the design notes); the whole
-       CI run took 39 minutes; no fault is aimed at it
+     - open: the checkerboard took 53 to 59 minutes a corner in the CI run (56 at tt),
+       over the 25 minutes planned; the whole CI run took 70 minutes; no fault is aimed
+       at it
    * - DR8
      - medium
      - A met rsnm or wtv row fails after a new draw of seeds.
@@ -104,7 +104,7 @@ on transistors (schematic netlists with estimated wire loads).
        and 1, the other columns as their gate load) with mismatch, reads both bitline
        polarities and takes the split at each column's own SAE_COL.
      - window bench, own row sae_split (at least 100 mV, 40 samples, every corner)
-     - built; met at tt (787 mV) and sf_1p08V_m20C (589 mV)
+     - built; met at every corner in the CI run, worst 568 mV at sf_1p08V_m20C
    * - S2
      - medium
      - All data bits of every functional test were equal, so swapped or bridged data
@@ -120,4 +120,4 @@ on transistors (schematic netlists with estimated wire loads).
        mismatch.
      - window bench, own row write_window (both written cells of bit 0 flipped, 40
        samples, every corner)
-     - built; met at tt and sf_1p08V_m20C
+     - built; met at every corner in the CI run (2 cells in every sample)

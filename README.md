@@ -32,8 +32,8 @@ transistors (access_time, sa_offset) are judged on the schematic for now.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| function_tt | 512 bits | not measured: ngspice stopped with "timestep too small" after 1.91 us | tt_1p20V_27C |
-| checkerboard | 512 bits | 512 at fs_1p08V_85C; not measured at the other four corners (same failure) | every corner |
+| function_tt | 512 bits | 512 | tt_1p20V_27C |
+| checkerboard | 512 bits | 512 at each corner | every corner |
 | access_time | at most 6 ns | 3.90 ns worst (tt 2.54 ns) | ss_1p08V_m20C, 85 C |
 | access_time_cold (stretch) | at most 4 ns | 3.04 ns | tt, 1.08 V, -20 C |
 | standby_leakage | at most 1 uA | 0.215 uA | ff_1p32V_85C |
@@ -43,8 +43,8 @@ transistors (access_time, sa_offset) are judged on the schematic for now.
 | sa_offset, sigma | at most 12 mV | 7.87 mV worst (5.93 mV least) | ff_1p32V_85C, 40 samples |
 | active_power | at most 250 uW | 119.4 uW | tt_1p20V_27C |
 | power_up, highest wordline | at most 100 mV | 0.014 mV | ff_1p32V_85C, 10 samples |
-| sae_split (own) | at least 100 mV | 787 mV at tt; 589 mV at sf_1p08V_m20C in a separate `signoff sim` run | 40 samples |
-| write_window (own) | 2 of 2 cells | 2 in every sample at tt and, in a separate run, at sf_1p08V_m20C | 40 samples |
+| sae_split (own) | at least 100 mV | 568 mV worst (tt 806 mV) | sf_1p08V_m20C, 40 samples |
+| write_window (own) | 2 of 2 cells | 2 in every sample | every corner, 40 samples |
 | write_hold (own) | margin at least 0 | 106 mV (bitline at -6 mV) | sf_1p08V_m20C |
 | cell_leakage_ff (own) | at most 3.3 nA | 0.80 nA | ff_1p32V_85C |
 | leakage_settled (own) | at most 2 % | 0.00002 % | tt and ff |
@@ -55,10 +55,11 @@ amplifier inputs and precharge, 9.3 nA or 4.3 %) and the 256 cells with their ac
 0.70), and at tt_1p20V_27C the 8T array draws 4.01 nA against 4.59 nA. The rsnm and wtv rows
 were also run with a second seed base (`--seed 1`): rsnm 102.1 mV at ff and wtv 282.1 mV at ss.
 
-The checkerboard takes 36 minutes at fs_1p08V_85C in the CI run, with eight runs sharing eight
-cores, and took 33 minutes at tt_1p20V_27C alone with the earlier LE timing. The whole CI run
-(.ci/run on a clean clone) took 39 minutes. The sae_split and write_window rows were moved to
-every corner after that run, which adds 160 window runs of about 30 s each.
+The checkerboard took 56 minutes at tt_1p20V_27C in that CI run, and 53 to 59 minutes at the
+other corners, with eight runs sharing eight cores. The whole CI run (.ci/run on a clean
+clone) took 70 minutes. The checkerboard integrates with gear steps at reltol 5e-4 and the
+window bench with gear steps; the other macro benches keep damped trapezoidal steps. The
+design notes give the numerical stops that led to these settings.
 
 ## Pins
 
