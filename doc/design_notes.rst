@@ -112,7 +112,8 @@ Simulation
 - Gear integration stopped with "timestep too small" 1.9 ns into the first write of 00
   over FF in the access bench, at the same time point with the sparse and the KLU solver
   and with abstol 1e-14. reltol 1e-4 passed but was 2.7 times slower; trapezoidal
-  integration passed at the default tolerance and is used in the macro benches.
+  integration passed at the default tolerance and was then used in all the macro benches
+  (the checkerboard and the window bench later moved to gear steps, below).
 - Trapezoidal integration still stopped now and then with "timestep too small", at a
   different place for each corner and sample (2 ns into a write of the checkerboard at
   tt_1p20V_27C, a read of the access bench at tt and -20 C, one window sample of 40 at

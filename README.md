@@ -26,7 +26,7 @@ there.
 
 All figures are from the schematic netlists (xschem leaf cells with estimated wire loads).
 Unless the row says otherwise they come from one `make check` run of the whole configuration
-(`signoff run signoff/sram32x8.toml`), with the sample count of the row. Nothing here is
+(`signoff run signoff/sram32x8.toml`, the CI run of commit ff2dcf1), with the sample count of the row. Nothing here is
 extracted: the column is not drawn yet, so the rows that the specification sets on extracted
 transistors (access_time, sa_offset) are judged on the schematic for now.
 
