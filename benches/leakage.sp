@@ -59,7 +59,8 @@ xcell12 BL BLB VSS q12 qb12 VDDA VSS VSS bitcell6t
 xcell13 BL BLB VSS q13 qb13 VDDA VSS VSS bitcell6t
 xcell14 BL BLB VSS q14 qb14 VDDA VSS VSS bitcell6t
 xcell15 BL BLB VSS q15 qb15 VDDA VSS VSS bitcell6t
-xperiphery BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS column_periphery
+xprecharge BL BLB PRE_N VDDA precharge
+xperiphery BL BLB SAE WDEN SEL D DOUT VDD VSS column_periphery
 .ends column6t
 
 .subckt reference6t D SEL SELB VDD VDDA VSS
@@ -90,22 +91,38 @@ xreference d_6t sel_6t selb_6t vdd_6t vdda_6t 0 reference6t
 * PERIPHERY ALONE
 * The 16 column peripheries without cells, in the same standby state, for the periphery share.
 .subckt periphery16 D SEL SELB VDD VDDA VSS
-xp0 bl0 blb0 VSS VSS VSS SELB D data0 VDD VDDA VSS column_periphery
-xp1 bl1 blb1 VSS VSS VSS SEL D data0 VDD VDDA VSS column_periphery
-xp2 bl2 blb2 VSS VSS VSS SELB D data1 VDD VDDA VSS column_periphery
-xp3 bl3 blb3 VSS VSS VSS SEL D data1 VDD VDDA VSS column_periphery
-xp4 bl4 blb4 VSS VSS VSS SELB D data2 VDD VDDA VSS column_periphery
-xp5 bl5 blb5 VSS VSS VSS SEL D data2 VDD VDDA VSS column_periphery
-xp6 bl6 blb6 VSS VSS VSS SELB D data3 VDD VDDA VSS column_periphery
-xp7 bl7 blb7 VSS VSS VSS SEL D data3 VDD VDDA VSS column_periphery
-xp8 bl8 blb8 VSS VSS VSS SELB D data4 VDD VDDA VSS column_periphery
-xp9 bl9 blb9 VSS VSS VSS SEL D data4 VDD VDDA VSS column_periphery
-xp10 bl10 blb10 VSS VSS VSS SELB D data5 VDD VDDA VSS column_periphery
-xp11 bl11 blb11 VSS VSS VSS SEL D data5 VDD VDDA VSS column_periphery
-xp12 bl12 blb12 VSS VSS VSS SELB D data6 VDD VDDA VSS column_periphery
-xp13 bl13 blb13 VSS VSS VSS SEL D data6 VDD VDDA VSS column_periphery
-xp14 bl14 blb14 VSS VSS VSS SELB D data7 VDD VDDA VSS column_periphery
-xp15 bl15 blb15 VSS VSS VSS SEL D data7 VDD VDDA VSS column_periphery
+xpre0 bl0 blb0 VSS VDDA precharge
+xp0 bl0 blb0 VSS VSS SELB D data0 VDD VSS column_periphery
+xpre1 bl1 blb1 VSS VDDA precharge
+xp1 bl1 blb1 VSS VSS SEL D data0 VDD VSS column_periphery
+xpre2 bl2 blb2 VSS VDDA precharge
+xp2 bl2 blb2 VSS VSS SELB D data1 VDD VSS column_periphery
+xpre3 bl3 blb3 VSS VDDA precharge
+xp3 bl3 blb3 VSS VSS SEL D data1 VDD VSS column_periphery
+xpre4 bl4 blb4 VSS VDDA precharge
+xp4 bl4 blb4 VSS VSS SELB D data2 VDD VSS column_periphery
+xpre5 bl5 blb5 VSS VDDA precharge
+xp5 bl5 blb5 VSS VSS SEL D data2 VDD VSS column_periphery
+xpre6 bl6 blb6 VSS VDDA precharge
+xp6 bl6 blb6 VSS VSS SELB D data3 VDD VSS column_periphery
+xpre7 bl7 blb7 VSS VDDA precharge
+xp7 bl7 blb7 VSS VSS SEL D data3 VDD VSS column_periphery
+xpre8 bl8 blb8 VSS VDDA precharge
+xp8 bl8 blb8 VSS VSS SELB D data4 VDD VSS column_periphery
+xpre9 bl9 blb9 VSS VDDA precharge
+xp9 bl9 blb9 VSS VSS SEL D data4 VDD VSS column_periphery
+xpre10 bl10 blb10 VSS VDDA precharge
+xp10 bl10 blb10 VSS VSS SELB D data5 VDD VSS column_periphery
+xpre11 bl11 blb11 VSS VDDA precharge
+xp11 bl11 blb11 VSS VSS SEL D data5 VDD VSS column_periphery
+xpre12 bl12 blb12 VSS VDDA precharge
+xp12 bl12 blb12 VSS VSS SELB D data6 VDD VSS column_periphery
+xpre13 bl13 blb13 VSS VDDA precharge
+xp13 bl13 blb13 VSS VSS SEL D data6 VDD VSS column_periphery
+xpre14 bl14 blb14 VSS VDDA precharge
+xp14 bl14 blb14 VSS VSS SELB D data7 VDD VSS column_periphery
+xpre15 bl15 blb15 VSS VDDA precharge
+xp15 bl15 blb15 VSS VSS SEL D data7 VDD VSS column_periphery
 .ends periphery16
 xperiphery d_6t sel_6t selb_6t vdd_p vdda_p 0 periphery16
 

@@ -1,12 +1,4 @@
-.subckt column_periphery BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS
-
-* BITLINE WIRE
-* estimate before layout: 0.5 fF per cell over 16 cells
-cwire_bl BL VSS 8f
-cwire_blb BLB VSS 8f
-
-* PRECHARGE
-xprecharge BL BLB PRE_N VDDA precharge
+.subckt column_periphery BL BLB SAE WDEN SEL D DOUT VDD VSS
 
 * MUX LEG
 xmux SEL SAE WDEN sa_out sae_col wden_col DOUT VDD VSS mux_leg
@@ -38,6 +30,14 @@ xcell13 BL BLB WL13 q13 qb13 VDDA VSSA VSS bitcell
 xcell14 BL BLB WL14 q14 qb14 VDDA VSSA VSS bitcell
 xcell15 BL BLB WL15 q15 qb15 VDDA VSSA VSS bitcell
 
+* PRECHARGE
+xprecharge BL BLB PRE_N VDDA precharge
+
 * PERIPHERY
-xperiphery BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS column_periphery
+xperiphery BL BLB SAE WDEN SEL D DOUT VDD VSS column_periphery
+
+* BITLINE WIRE
+* estimate before layout: 0.5 fF per cell over 16 cells
+cwire_bl BL VSS 8f
+cwire_blb BLB VSS 8f
 .ends column
