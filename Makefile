@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test check clean
+.PHONY: all netlists test check clean crossings access-reference
 
 # MAIN JOB
 all: netlists
@@ -46,3 +46,12 @@ check: netlists test
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the supply and temperature crossings.
+crossings: netlists
+	scripts/crossings.sh
+
+# Outside CI: the access bench with tight integration beside the CI settings.
+access-reference: netlists
+	scripts/access_reference.sh

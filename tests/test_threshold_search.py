@@ -1,7 +1,7 @@
 import math
 import pathlib
 
-from threshold_search import SearchError, decision, find_threshold, parse_answer
+from threshold_search import BALANCED, SearchError, Unresolved, decision, find_threshold, parse_answer, split_at
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -99,3 +99,54 @@ def test_missing_answer_raises():
     assert raises(parse_answer, "ngspice 4 -> echo", "@@")
     assert raises(decision, 0.01, 1.19, 1.18, 0.0)
     assert raises(decision, 0.01, 1.19, math.nan, 1.2)
+
+
+def test_split_known_answer():
+    # stimulus settings against the split read at SAE: a gain of 0.8 and an offset of 2 mV
+    measured = {s: 0.8 * s + 2e-3 for s in (-0.06, 0.06, 0.0, 0.03, 0.015, 0.0075)}
+    assert abs(split_at(measured, 0.01) - (0.8 * 0.01 + 2e-3)) < 1e-9
+    assert abs(split_at(measured, -0.03) - (0.8 * -0.03 + 2e-3)) < 1e-9  # not the sign-swapped 2 mV - 24 mV
+
+
+def test_split_picks_nearest_both_orders():
+    # the same points given in either order give the same answer, from the bracket nearest the setting
+    points = [(-0.06, -0.05), (0.06, 0.07), (0.004, 0.010), (0.008, 0.020)]
+    for order in (points, points[::-1]):
+        measured = dict(order)
+        assert abs(split_at(measured, 0.006) - 0.015) < 1e-12
+
+
+def test_split_missing_or_garbled_raises():
+    assert raises(split_at, {0.01: 0.01, 0.02: 0.02}, 0.0)
+    assert raises(split_at, {}, 0.0)
+    assert raises(split_at, {-0.01: math.nan, 0.01: 0.01}, 0.0)
+
+
+def test_balanced_ends_the_search():
+    # the latch is left unresolved within 0.1 mV of a threshold at 3.3 mV
+    def compare(x):
+        if abs(x - 3.3e-3) < 0.1e-3:
+            return BALANCED
+        return x > 3.3e-3
+    found, _ = find_threshold(compare, -0.06, 0.06, 1e-6)
+    assert abs(found - 3.3e-3) < 0.1e-3
+
+
+def test_balanced_at_an_end_raises():
+    assert raises(find_threshold, lambda x: BALANCED, -0.06, 0.06, 0.5e-3)
+    assert raises(find_threshold, lambda x: BALANCED if x > 0.05 else False, -0.06, 0.06, 0.5e-3)
+
+
+def test_unresolved_latch_is_told_apart():
+    try:
+        decision(0.61, 0.28, 0.5, 1.08)
+    except Unresolved:
+        pass
+    else:
+        raise AssertionError("an unresolved latch must raise Unresolved")
+    try:
+        decision(0.01, 1.19, 0.01, 1.2)  # resolved, but the data line disagrees
+    except Unresolved:
+        raise AssertionError("a disagreeing data line is not an unresolved latch")
+    except SearchError:
+        pass

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Runs each block's shortest bench once at the supply and temperature crossings that the five
+# corners leave out. Results land in build/crossings/, one folder a run, and summary.txt.
+set -u
+cd "$(dirname "$0")/.."
+CONFIG=signoff/sram32x8.toml
+OUT=build/crossings
+JOBS=${JOBS:-2}
+BENCHES=${BENCHES:-"rsnm wtv offset write_hold cell_leakage window select"}
+
+# name  base corner  vdd  temp
+POINTS="
+ss_1p32V_m20C ss_1p08V_m20C 1.32 -20
+ss_1p08V_85C ss_1p08V_m20C 1.08 85
+ff_1p08V_85C ff_1p32V_85C 1.08 85
+ff_1p32V_m20C ff_1p32V_85C 1.32 -20
+sf_1p32V_85C sf_1p08V_m20C 1.32 85
+fs_1p32V_m20C fs_1p08V_85C 1.32 -20
+"
+
+mkdir -p "$OUT"
+: > "$OUT/summary.txt"
+status=0
+for bench in $BENCHES; do
+  while read -r name corner vdd temp; do
+    [ -n "$name" ] || continue
+    folder="$OUT/${bench}_${name}"
+    command=(signoff sim "$CONFIG" "$bench" --corner "$corner" --at "vdd=$vdd" --at "vdda=$vdd"
+             --at "temp=$temp" --samples 10 -j "$JOBS" --out "$folder")
+    echo "== ${command[*]}" | tee -a "$OUT/summary.txt"
+    if ! "${command[@]}" > "$folder.log" 2>&1; then
+      status=1
+    fi
+    grep -v '^Not a sign-off' "$folder.log" | tail -n 4 | tee -a "$OUT/summary.txt"
+  done <<< "$POINTS"
+done
+exit $status
