@@ -9,10 +9,12 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test check clean crossings access-reference
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists layout test check clean crossings access-reference
 
 # MAIN JOB
-all: netlists
+all: netlists layout
 	signoff sim signoff/sram32x8.toml checkerboard --corner tt_1p20V_27C -j 1
 
 # NETLISTS
@@ -34,11 +36,21 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no netlist for $*"; cat $@.log; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic can exit 0 after a Tcl error, so the cell must have been written anew.
+layout: build/layout/column.mag
+
+build/layout/column.mag: layout/column.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/column.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout for column"; cat $(@D)/column.log; exit 1; }
+
 # TESTS
-test: netlists
+test: netlists layout
 	$(PYTHON) tests/run_tests.py
 
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \

@@ -25,23 +25,24 @@ RDATA data 0 500
 * CIRCUIT
 .include $ROOT/spice/column.spice
 
-* Rows 0 and 1 are driven by their own wordline drivers, the other 14 are held low by theirs.
-Xrow0 vdd vdd wlen0 wl0 vdd 0 wl_driver
-Xrow1 vdd vdd wlen1 wl1 vdd 0 wl_driver
-Xrow2 0 vdd 0 wl2 vdd 0 wl_driver
-Xrow3 0 vdd 0 wl3 vdd 0 wl_driver
-Xrow4 0 vdd 0 wl4 vdd 0 wl_driver
-Xrow5 0 vdd 0 wl5 vdd 0 wl_driver
-Xrow6 0 vdd 0 wl6 vdd 0 wl_driver
-Xrow7 0 vdd 0 wl7 vdd 0 wl_driver
-Xrow8 0 vdd 0 wl8 vdd 0 wl_driver
-Xrow9 0 vdd 0 wl9 vdd 0 wl_driver
-Xrow10 0 vdd 0 wl10 vdd 0 wl_driver
-Xrow11 0 vdd 0 wl11 vdd 0 wl_driver
-Xrow12 0 vdd 0 wl12 vdd 0 wl_driver
-Xrow13 0 vdd 0 wl13 vdd 0 wl_driver
-Xrow14 0 vdd 0 wl14 vdd 0 wl_driver
-Xrow15 0 vdd 0 wl15 vdd 0 wl_driver
+* Kit buffers stand in for the wordline drivers, which are not part of the slice. Rows 0 and
+* 1 are opened in turn, the other 14 are held low.
+Xrow0 wl0 wlen0 vdd 0 sg13g2_buf_4
+Xrow1 wl1 wlen1 vdd 0 sg13g2_buf_4
+Xrow2 wl2 0 vdd 0 sg13g2_buf_4
+Xrow3 wl3 0 vdd 0 sg13g2_buf_4
+Xrow4 wl4 0 vdd 0 sg13g2_buf_4
+Xrow5 wl5 0 vdd 0 sg13g2_buf_4
+Xrow6 wl6 0 vdd 0 sg13g2_buf_4
+Xrow7 wl7 0 vdd 0 sg13g2_buf_4
+Xrow8 wl8 0 vdd 0 sg13g2_buf_4
+Xrow9 wl9 0 vdd 0 sg13g2_buf_4
+Xrow10 wl10 0 vdd 0 sg13g2_buf_4
+Xrow11 wl11 0 vdd 0 sg13g2_buf_4
+Xrow12 wl12 0 vdd 0 sg13g2_buf_4
+Xrow13 wl13 0 vdd 0 sg13g2_buf_4
+Xrow14 wl14 0 vdd 0 sg13g2_buf_4
+Xrow15 wl15 0 vdd 0 sg13g2_buf_4
 Xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n sae wden sel data dout vdd vdda 0 0 column
 * data line estimate, 40 um of wire, and the output latch's input

@@ -21,6 +21,7 @@ proc cells_label {name layer index x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make $index
+    dict set ::part_ports $name [list $x1 $y1 $x2 $y2]
 }
 
 # Via stack from metal1 up to metal3 or metal4 on a 0.2 um square centred at (x, y)

@@ -19,11 +19,16 @@ fs_1p32V_m20C fs_1p08V_85C 1.32 -20
 "
 
 mkdir -p "$OUT"
-: > "$OUT/summary.txt"
+[ -n "${APPEND:-}" ] || : > "$OUT/summary.txt"
 status=0
 for bench in $BENCHES; do
   while read -r name corner vdd temp; do
     [ -n "$name" ] || continue
+    # The read margin row is set at 1.08 V, so its crossings are of process and temperature.
+    if [ "$bench" = rsnm ]; then
+      vdd=1.08
+      name=${name/1p32V/1p08V}
+    fi
     folder="$OUT/${bench}_${name}"
     command=(signoff sim "$CONFIG" "$bench" --corner "$corner" --at "vdd=$vdd" --at "vdda=$vdd"
              --at "temp=$temp" --samples 10 -j "$JOBS" --out "$folder")

@@ -35,9 +35,4 @@ xprecharge BL BLB PRE_N VDDA precharge
 
 * PERIPHERY
 xperiphery BL BLB SAE WDEN SEL D DOUT VDD VSS column_periphery
-
-* BITLINE WIRE
-* estimate before layout: 0.5 fF per cell over 16 cells
-cwire_bl BL VSS 8f
-cwire_blb BLB VSS 8f
 .ends column
