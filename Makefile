@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS ?= 8
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -48,6 +50,7 @@ build/layout/column.mag: layout/column.tcl
 
 # TESTS
 test: netlists layout
+	$(LAYOUT_PYTHON) scripts/kit_rules.py build/layout/column.gds column
 	$(PYTHON) tests/run_tests.py
 
 check: netlists layout test

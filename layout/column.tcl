@@ -396,10 +396,14 @@ proc periphery_dummy {ytop x1 x2} {
 
 # XMIN1 (gate BL) and XMIN2 (gate BLB), 8.0/0.15 each: wide input pair for gain
 # and area against offset. Each is drawn as two 4.0 um fingers with horizontal
-# gates, stacked A B B A in y, so the two devices share one centroid. The sides
-# mirror about x = 2.5: BL gates are contacted on the left, BLB gates on the
-# right, and drain_l, tail and drain_r leave on Metal2 at mirrored x.
-# Returns the y of the tail via and the bottom edge of the block.
+# gates, stacked A B B A in y on three diffusions, [S A D_A] [D_B B S B D_B]
+# [D_A A S], so the two devices share one centroid and each drain has two end
+# strips of the same size. Do not merge the diffusions: on one strip drain_l
+# takes both outer rows and drain_r a middle one, and that junction mismatch
+# alone gives tens of mV of offset. The sides mirror about x = 2.5: BL gates
+# are contacted on the left, BLB gates on the right, and drain_l, tail and
+# drain_r leave on Metal2 at mirrored x.
+# Returns the y of the top tail row, of the top drain row and the bottom edge.
 proc periphery_input_pair {ytop} {
     set x1 0.5
     set x2 4.5
@@ -416,36 +420,46 @@ proc periphery_input_pair {ytop} {
     set ytap [expr {$ytop - 1.055}]
     set ymain [expr {$ytop - 1.28}]
 
-    # active fingers: contact rows r0..r4, gates g0..g3 (BL BLB BLB BL)
-    set ybot [expr {$ymain - 2.42}]
-    periphery_rect ndiff $x1 $ybot $x2 $ymain
+    # active fingers: rows and gates alternate down each diffusion, rows 0.53
+    # apart. The diffusions keep 0.50 apart, not the minimum, because the facing
+    # drain_l and drain_r rows would add to the differential load of the pair.
+    set islands {
+        {tail BL drain_l}
+        {drain_r BLB tail BLB drain_r}
+        {drain_l BL tail}
+    }
+    set xvia {drain_l 1.7 tail 2.5 drain_r 3.3}
+    set gap 0.50
+    set top $ymain
     set rows {}
-    for {set k 0} {$k < 5} {incr k} {
-        set ct [expr {$ymain - 0.07 - $k * 0.53}]
-        set cb [expr {$ct - 0.16}]
-        lappend rows [expr {($ct + $cb) / 2.0}]
-        periphery_rect ndc 0.62 $cb 4.38 $ct
-        periphery_rect m1 0.57 $cb 4.43 $ct
-    }
     set gates {}
-    for {set k 0} {$k < 4} {incr k} {
-        set gc [expr {[lindex $rows $k] - 0.265}]
-        lappend gates $gc
-        periphery_rect poly [expr {$x1 - 0.18}] [expr {$gc - 0.075}] [expr {$x2 + 0.18}] [expr {$gc + 0.075}]
+    foreach island $islands {
+        set count [expr {([llength $island] + 1) / 2}]
+        set bottom [expr {$top - 0.30 - 0.53 * ($count - 1)}]
+        periphery_rect ndiff $x1 $bottom $x2 $top
+        set k 0
+        foreach net $island {
+            set y [expr {$top - 0.15 - 0.265 * $k}]
+            if {$k % 2 == 0} {
+                lappend rows $net $y
+                periphery_rect ndc 0.62 [expr {$y - 0.08}] 4.38 [expr {$y + 0.08}]
+                periphery_rect m1 0.57 [expr {$y - 0.08}] 4.43 [expr {$y + 0.08}]
+                periphery_via1 [dict get $xvia $net] $y h
+            } else {
+                lappend gates $net $y
+                periphery_rect poly [expr {$x1 - 0.18}] [expr {$y - 0.075}] [expr {$x2 + 0.18}] [expr {$y + 0.075}]
+                set px [expr {$net eq "BL" ? 0.28 : 4.72}]
+                periphery_rect poly [expr {$px - 0.15}] [expr {$y - 0.15}] [expr {$px + 0.15}] [expr {$y + 0.15}]
+                periphery_rect pc [expr {$px - 0.08}] [expr {$y - 0.08}] [expr {$px + 0.08}] [expr {$y + 0.08}]
+            }
+            incr k
+        }
+        set top [expr {$bottom - $gap}]
     }
-    foreach k {0 3} {
-        set gc [lindex $gates $k]
-        periphery_rect poly 0.13 [expr {$gc - 0.15}] 0.43 [expr {$gc + 0.15}]
-        periphery_rect pc 0.20 [expr {$gc - 0.08}] 0.36 [expr {$gc + 0.08}]
-    }
-    foreach k {1 2} {
-        set gc [lindex $gates $k]
-        periphery_rect poly 4.57 [expr {$gc - 0.15}] 4.87 [expr {$gc + 0.15}]
-        periphery_rect pc 4.64 [expr {$gc - 0.08}] 4.80 [expr {$gc + 0.08}]
-    }
+    set ybot [expr {$top + $gap}]
 
-    # gate straps, equal on both sides
-    set sbot [expr {[lindex $gates 3] - 0.13}]
+    # gate straps of equal length on both sides, down to the lowest gate
+    set sbot [expr {[lindex $gates end] - 0.13}]
     periphery_rect m1 0.20 $sbot 0.36 [expr {$ytap + 0.105}]
     periphery_rect m1 4.64 $sbot 4.80 [expr {$ytap + 0.105}]
     periphery_rect m1 0.20 [expr {$ytap - 0.105}] 1.15 [expr {$ytap + 0.105}]
@@ -453,32 +467,36 @@ proc periphery_input_pair {ytop} {
     periphery_via1 1.0 $ytap h
     periphery_via1 4.0 $ytap h
 
-    # drain_l on r0 and r4, tail on r1 and r3, drain_r on r2
-    foreach {x k} {1.7 0 1.7 4 2.5 1 2.5 3 3.3 2} {
-        periphery_via1 $x [lindex $rows $k] h
+    # highest tail and drain rows, where the Metal2 columns start
+    set ytail ""
+    set ydrain ""
+    foreach {net y} $rows {
+        if {$net eq "tail" && $ytail eq ""} { set ytail $y }
+        if {$net ne "tail" && $ydrain eq ""} { set ydrain $y }
     }
-    set yb [expr {[lindex $rows 4] - 0.105}]
-    periphery_rect m2 1.6 $yb 1.8 [expr {[lindex $rows 0] + 0.105}]
-    periphery_rect m2 3.2 $yb 3.4 [expr {[lindex $rows 0] + 0.105}]
 
     # bottom dummy, tied down to the rail below
     set ydummy [expr {$ybot - 0.45}]
     periphery_dummy $ydummy $x1 $x2
-    return [list [lindex $rows 1] [expr {$ydummy - 0.83}]]
+    return [list $ytail $ydrain [expr {$ydummy - 0.83}]]
 }
 
 # SENSE AMPLIFIER CORE
 
 # Below the input pair: a VSS tap rail, the tail device, the NMOS latch pair,
 # a routing channel, the PMOS latch pair with the four resets, and a VDD rail.
+# Every node is drawn mirrored about x = 2.5 (drain_l with drain_r, out_l with
+# out_r) and sae_col is tied in at both sides, so that BL and BLB couple equally
+# into their own halves.
 # Returns the y of the VDD rail and of the sae_col tap at the tail gate.
-proc periphery_sense_core {ytail ydummy} {
+proc periphery_sense_core {ytail ydrain ydummy} {
     # tap rail under the bottom dummy, tied to the strap beside the tail line
     set yrail [expr {$ydummy - 0.50}]
     periphery_rail VSS $yrail
     periphery_rect m1 0.20 $yrail 0.36 [expr {$ydummy + 0.07}]
     periphery_rect m1 4.64 $yrail 4.80 [expr {$ydummy + 0.07}]
     periphery_stack 0.4 2.5 $yrail
+    periphery_stack 4.6 2.5 $yrail
 
     # XMTAIL 0.3/0.3, horizontal gate: weak tail, inputs integrate at low overdrive
     set top [expr {$yrail - 0.50}]
@@ -487,10 +505,12 @@ proc periphery_sense_core {ytail ydummy} {
     periphery_rect ndiff 2.35 [expr {$tc - 0.15}] 2.65 $top
     periphery_rect ndc 2.42 [expr {$top - 0.23}] 2.58 [expr {$top - 0.07}]
     periphery_rect m1 2.42 [expr {$top - 0.28}] 2.58 $yrail
-    periphery_rect poly 2.17 [expr {$gc - 0.15}] 3.02 [expr {$gc + 0.15}]
-    periphery_rect pc 2.79 [expr {$gc - 0.08}] 2.95 [expr {$gc + 0.08}]
-    periphery_rect m1 2.74 [expr {$gc - 0.105}] 4.75 [expr {$gc + 0.105}]
-    periphery_via1 4.6 $gc h
+    periphery_rect poly 1.98 [expr {$gc - 0.15}] 3.02 [expr {$gc + 0.15}]
+    foreach {x xa xb xv} {2.13 0.25 2.26 0.4 2.87 2.74 4.75 4.6} {
+        periphery_rect pc [expr {$x - 0.08}] [expr {$gc - 0.08}] [expr {$x + 0.08}] [expr {$gc + 0.08}]
+        periphery_rect m1 $xa [expr {$gc - 0.105}] $xb [expr {$gc + 0.105}]
+        periphery_via1 $xv $gc h
+    }
     periphery_rect ndc 2.42 [expr {$tc - 0.08}] 2.58 [expr {$tc + 0.08}]
     periphery_rect m1 2.345 [expr {$tc - 0.15}] 2.655 [expr {$tc + 0.15}]
     periphery_via1 2.5 $tc v
@@ -498,8 +518,8 @@ proc periphery_sense_core {ytail ydummy} {
 
     # drain_l and drain_r come down on Metal2 and cross to the outer columns
     set yjog [expr {$gc - 0.45}]
-    periphery_rect m2 1.6 $yjog 1.8 $ytail
-    periphery_rect m2 3.2 $yjog 3.4 $ytail
+    periphery_rect m2 1.6 $yjog 1.8 [expr {$ydrain + 0.105}]
+    periphery_rect m2 3.2 $yjog 3.4 [expr {$ydrain + 0.105}]
     periphery_via1 1.7 $yjog h
     periphery_via1 3.3 $yjog h
     periphery_rect m1 0.64 [expr {$yjog - 0.105}] 1.85 [expr {$yjog + 0.105}]
@@ -508,9 +528,12 @@ proc periphery_sense_core {ytail ydummy} {
     # XMX1, XMX2 2.0/0.4: latch, area for offset
     set ntop [expr {$yjog - 0.30}]
     set nbot [expr {$ntop - 2.0}]
+    set ptop [expr {$nbot - 1.45}]
+    set hi [expr {$nbot - 0.36}]
+    set lo [expr {$ptop + 0.51}]
     foreach {d1 d2 g1 g2} {0.57 2.01 1.09 1.49 2.99 4.43 3.51 3.91} {
         periphery_rect ndiff $d1 $nbot $d2 $ntop
-        periphery_rect poly $g1 [expr {$nbot - 0.51}] $g2 [expr {$ntop + 0.18}]
+        periphery_rect poly $g1 [expr {$lo - 0.15}] $g2 [expr {$ntop + 0.18}]
     }
     foreach x {0.72 1.86 3.14 4.28} {
         periphery_rect ndc [expr {$x - 0.08}] [expr {$nbot + 0.07}] [expr {$x + 0.08}] [expr {$ntop - 0.07}]
@@ -519,24 +542,20 @@ proc periphery_sense_core {ytail ydummy} {
     periphery_rect m1 0.64 [expr {$ntop - 0.02}] 0.80 $yjog
     periphery_rect m1 4.20 [expr {$ntop - 0.02}] 4.36 $yjog
 
-    # channel: out_l on Metal1 along the upper level, out_r on Metal2
-    set ptop [expr {$nbot - 1.30}]
-    set hi [expr {$nbot - 0.36}]
-    set lo [expr {$ptop + 0.36}]
-    periphery_pc 1.42 $hi
-    periphery_pc 3.71 $hi
-    periphery_pc 2.82 $hi
-    periphery_pc 2.28 $lo
-    periphery_rect m1 1.78 [expr {$hi - 0.155}] 3.86 [expr {$hi + 0.155}]
-    periphery_via1 1.42 $hi v
-    periphery_via1 2.28 $lo v
-    periphery_via1 3.14 [expr {$nbot + 0.30}] v
-    periphery_via1 3.14 [expr {$ptop - 0.30}] v
-    periphery_rect m2 3.035 [expr {$ptop - 0.30}] 3.245 [expr {$nbot + 0.30}]
-    periphery_rect m2 1.32 [expr {$hi - 0.105}] 3.245 [expr {$hi + 0.105}]
-    periphery_rect m2 2.175 $lo 2.385 $hi
-    foreach x {0.72 1.86 4.28} {
+    # channel: all four columns run through on Metal1, and each output crosses
+    # to the opposite gates on Metal2 (out_l on the upper track, out_r on the
+    # lower), so the two routes are mirror images apart from their height
+    foreach x {0.72 1.86 3.14 4.28} {
         periphery_rect m1 [expr {$x - 0.08}] [expr {$ptop - 0.1}] [expr {$x + 0.08}] [expr {$nbot + 0.1}]
+    }
+    foreach {y xcolumn xpmos xnmos} [list $hi 1.86 2.73 3.58 $lo 3.14 2.27 1.42] {
+        periphery_pc $xpmos $y
+        periphery_pc $xnmos $y
+        foreach x [list $xcolumn $xpmos $xnmos] {
+            periphery_via1 $x $y v
+        }
+        periphery_rect m2 [expr {min($xcolumn, $xnmos) - 0.105}] [expr {$y - 0.105}] \
+            [expr {max($xcolumn, $xnmos) + 0.105}] [expr {$y + 0.105}]
     }
 
     # XMR3 XMR1 XMPX1 | XMPX2 XMR2 XMR4, mirrored about x = 2.5
@@ -550,17 +569,20 @@ proc periphery_sense_core {ytail ydummy} {
         set x [lindex $xs $i]
         periphery_rect poly [expr {$x - 0.065}] [expr {$ybar - 0.065}] [expr {$x + 0.065}] [expr {$ptop + 0.18}]
     }
-    periphery_gate 2.18 0.2 $ptop -1 0.6 [expr {$lo + 0.15}]
+    periphery_gate 2.18 0.2 $ptop -1 0.6 [expr {$hi + 0.15}]
     periphery_gate 2.82 0.2 $ptop -1 0.6 [expr {$hi + 0.15}]
 
-    # the four reset gates share one poly bar, tied to sae_col at the right
-    periphery_rect poly 0.94 [expr {$ybar - 0.065}] 4.5 [expr {$ybar + 0.065}]
-    periphery_pc 4.45 $ybar
-    periphery_rect m1 4.45 [expr {$ybar - 0.105}] 4.75 [expr {$ybar + 0.105}]
-    periphery_via1 4.6 $ybar h
+    # the four reset gates share one poly bar, tied to sae_col at both ends
+    periphery_rect poly 0.50 [expr {$ybar - 0.065}] 4.50 [expr {$ybar + 0.065}]
+    foreach {x xa xb xv} {0.55 0.25 0.55 0.4 4.45 4.45 4.75 4.6} {
+        periphery_pc $x $ybar
+        periphery_rect m1 $xa [expr {$ybar - 0.105}] $xb [expr {$ybar + 0.105}]
+        periphery_via1 $xv $ybar h
+    }
 
-    # out_l leaves on Metal2 from its PMOS column
+    # outputs leave on Metal2 from their PMOS columns
     periphery_via1 1.86 [expr {$ptop - 0.30}] v
+    periphery_via1 3.14 [expr {$ptop - 0.30}] v
 
     set yvdd [expr {$ptop - 1.55}]
     periphery_rail VDD $yvdd
@@ -572,7 +594,7 @@ proc periphery_sense_core {ytail ydummy} {
     periphery_stack 2.5 4.6 $yvdd
     periphery_rect nwell 0 [expr {$yvdd - 0.5}] 5.0 [expr {$ptop + 0.65}]
 
-    # out_r moves clear of the set-reset latch gates before crossing the rail
+    # out_l and out_r move clear of the set-reset latch gates before crossing the rail
     periphery_rect m2 1.755 [expr {$yvdd - 0.5}] 1.965 [expr {$ptop - 0.30}]
     periphery_rect m2 3.035 [expr {$yvdd - 0.5}] 3.245 [expr {$ptop - 0.30}]
     return [list $yvdd $gc]
@@ -1047,8 +1069,8 @@ proc periphery_draw {} {
     erase *
     erase labels
 
-    lassign [periphery_input_pair -0.75] ytail ydummy
-    lassign [periphery_sense_core $ytail $ydummy] yvdd ysae
+    lassign [periphery_input_pair -0.75] ytail ydrain ydummy
+    lassign [periphery_sense_core $ytail $ydrain $ydummy] yvdd ysae
     set yvss [periphery_latch $yvdd]
     lassign [periphery_mux $yvss] yrail ysaeline xdout
     lassign [periphery_write $yrail $xdout] ywden ybottom
@@ -1059,7 +1081,10 @@ proc periphery_draw {} {
     periphery_rect m4 2.3 $ybottom 2.7 0
     periphery_rect m4 0.2 $ybottom 0.6 -0.5
     periphery_rect m4 4.4 $ybottom 4.8 -0.5
+
+    # sae_col runs up both sides, so that its rising edge couples into BL as much as into BLB
     periphery_rect m2 4.5 [expr {$yvss - 1.51}] 4.7 $ysae
+    periphery_rect m2 0.3 [expr {$yvss - 1.51}] 0.5 $ysae
 
     # ports
     set index 0
