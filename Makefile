@@ -16,13 +16,17 @@ all: netlists
 	signoff sim signoff/sram32x8.toml checkerboard --corner tt_1p20V_27C -j 1
 
 # NETLISTS
-netlists: $(NETLISTS) benches/array_state.inc benches/reference_state.inc benches/slice_state.inc
+netlists: $(NETLISTS) benches/array_state.inc benches/reference_state.inc \
+  benches/reference_stable_state.inc benches/slice_state.inc
 
 benches/array_state.inc: scripts/array_state.py
 	$(PYTHON) $< xsram $@
 
 benches/reference_state.inc: scripts/array_state.py
 	$(PYTHON) $< xreference $@
+
+benches/reference_stable_state.inc: scripts/array_state.py
+	$(PYTHON) $< xreference_stable $@
 
 benches/slice_state.inc: scripts/array_state.py
 	$(PYTHON) $< xslice $@ --columns 2

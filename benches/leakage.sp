@@ -5,6 +5,7 @@ sram32x8 standby leakage of the array, checkerboard and inverse, against a 6T ar
 vdd_macro vdd_core 0 {vdd}
 vdda_macro vdda_core 0 {vdda}
 vdda_reference vdda_6t 0 {vdda}
+vdda_stable vdda_6ts 0 {vdda}
 vdd_reference vdd_6t 0 {vdd}
 vdda_periphery vdda_p 0 {vdda}
 vdd_periphery vdd_p 0 {vdd}
@@ -41,7 +42,10 @@ cq6 q6 0 10f
 cq7 q7 0 10f
 
 * 6T REFERENCE
-* Same periphery in standby (precharge on, amplifiers and drivers off), wordlines at VSS.
+* Two 6T arrays with the same periphery in standby (precharge on, amplifiers and drivers off),
+* wordlines at VSS. xreference_stable holds bitcell6t_stable, sized to meet the read margin
+* rows, and sets ratio_6t. xreference holds bitcell6t, the 8T core with one access device a
+* side, which is not read-stable. It sets ratio_same_core.
 .subckt column6t BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS
 xcell0 BL BLB VSS q0 qb0 VDDA VSS VSS bitcell6t
 xcell1 BL BLB VSS q1 qb1 VDDA VSS VSS bitcell6t
@@ -87,6 +91,48 @@ vsel_6t sel_6t 0 0
 vselb_6t selb_6t 0 {vdd}
 vd_6t d_6t 0 {vdd*data}
 xreference d_6t sel_6t selb_6t vdd_6t vdda_6t 0 reference6t
+
+.subckt column6t_stable BL BLB PRE_N SAE WDEN SEL D DOUT VDD VDDA VSS
+xcell0 BL BLB VSS q0 qb0 VDDA VSS VSS bitcell6t_stable
+xcell1 BL BLB VSS q1 qb1 VDDA VSS VSS bitcell6t_stable
+xcell2 BL BLB VSS q2 qb2 VDDA VSS VSS bitcell6t_stable
+xcell3 BL BLB VSS q3 qb3 VDDA VSS VSS bitcell6t_stable
+xcell4 BL BLB VSS q4 qb4 VDDA VSS VSS bitcell6t_stable
+xcell5 BL BLB VSS q5 qb5 VDDA VSS VSS bitcell6t_stable
+xcell6 BL BLB VSS q6 qb6 VDDA VSS VSS bitcell6t_stable
+xcell7 BL BLB VSS q7 qb7 VDDA VSS VSS bitcell6t_stable
+xcell8 BL BLB VSS q8 qb8 VDDA VSS VSS bitcell6t_stable
+xcell9 BL BLB VSS q9 qb9 VDDA VSS VSS bitcell6t_stable
+xcell10 BL BLB VSS q10 qb10 VDDA VSS VSS bitcell6t_stable
+xcell11 BL BLB VSS q11 qb11 VDDA VSS VSS bitcell6t_stable
+xcell12 BL BLB VSS q12 qb12 VDDA VSS VSS bitcell6t_stable
+xcell13 BL BLB VSS q13 qb13 VDDA VSS VSS bitcell6t_stable
+xcell14 BL BLB VSS q14 qb14 VDDA VSS VSS bitcell6t_stable
+xcell15 BL BLB VSS q15 qb15 VDDA VSS VSS bitcell6t_stable
+xprecharge BL BLB PRE_N VDDA precharge
+xperiphery BL BLB SAE WDEN SEL D DOUT VDD VSS column_periphery
+.ends column6t_stable
+
+.subckt reference6t_stable D SEL SELB VDD VDDA VSS
+xcol0 bl0 blb0 VSS VSS VSS SELB D data0 VDD VDDA VSS column6t_stable
+xcol1 bl1 blb1 VSS VSS VSS SEL D data0 VDD VDDA VSS column6t_stable
+xcol2 bl2 blb2 VSS VSS VSS SELB D data1 VDD VDDA VSS column6t_stable
+xcol3 bl3 blb3 VSS VSS VSS SEL D data1 VDD VDDA VSS column6t_stable
+xcol4 bl4 blb4 VSS VSS VSS SELB D data2 VDD VDDA VSS column6t_stable
+xcol5 bl5 blb5 VSS VSS VSS SEL D data2 VDD VDDA VSS column6t_stable
+xcol6 bl6 blb6 VSS VSS VSS SELB D data3 VDD VDDA VSS column6t_stable
+xcol7 bl7 blb7 VSS VSS VSS SEL D data3 VDD VDDA VSS column6t_stable
+xcol8 bl8 blb8 VSS VSS VSS SELB D data4 VDD VDDA VSS column6t_stable
+xcol9 bl9 blb9 VSS VSS VSS SEL D data4 VDD VDDA VSS column6t_stable
+xcol10 bl10 blb10 VSS VSS VSS SELB D data5 VDD VDDA VSS column6t_stable
+xcol11 bl11 blb11 VSS VSS VSS SEL D data5 VDD VDDA VSS column6t_stable
+xcol12 bl12 blb12 VSS VSS VSS SELB D data6 VDD VDDA VSS column6t_stable
+xcol13 bl13 blb13 VSS VSS VSS SEL D data6 VDD VDDA VSS column6t_stable
+xcol14 bl14 blb14 VSS VSS VSS SELB D data7 VDD VDDA VSS column6t_stable
+xcol15 bl15 blb15 VSS VSS VSS SEL D data7 VDD VDDA VSS column6t_stable
+.ends reference6t_stable
+xreference_stable d_6t sel_6t selb_6t vdd_6t vdda_6ts 0 reference6t_stable
+.include $ROOT/benches/reference_stable_state.inc
 
 * PERIPHERY ALONE
 * The 16 column peripheries without cells, in the same standby state, for the periphery share.
@@ -156,7 +202,7 @@ while run < 3
     alterparam flip=1
     reset
   end
-  save i(vdda_macro) i(vdda_reference) i(vdda_periphery)
+  save i(vdda_macro) i(vdda_reference) i(vdda_stable) i(vdda_periphery)
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       save v(xsram.xcol{$c}.q{$r}) v(xsram.xcol{$c}.qb{$r})
@@ -165,7 +211,8 @@ while run < 3
   tran 100n 20u
   meas tran i_late avg i(vdda_macro) from=18u to=20u
   meas tran i_mid avg i(vdda_macro) from=9u to=11u
-  meas tran i_6t avg i(vdda_reference) from=18u to=20u
+  meas tran i_6t avg i(vdda_stable) from=18u to=20u
+  meas tran i_same_core avg i(vdda_reference) from=18u to=20u
   meas tran i_periph avg i(vdda_periphery) from=18u to=20u
   let split = 10
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -182,6 +229,8 @@ while run < 3
   echo "run $&run: array $&i_array A, 6T $&i_6t A, periphery $&i_periph A, drift $&drift %, split $&split V"
   if run = 0
     let ratio = i_late / i_6t
+    let ratio_same = i_late / i_same_core
+    set ratio_same_text = "$&ratio_same"
     let share = i_periph / i_late
     set ratio_text = "$&ratio"
     set share_text = "$&share"
@@ -206,6 +255,7 @@ if split_ratio > 0.9
   let i_array_ua = $i_worst * 1e6
   echo "i_array_ua = $&i_array_ua"
   echo "ratio_6t = $ratio_text"
+  echo "ratio_same_core = $ratio_same_text"
   echo "periphery_share = $share_text"
   echo "leakage_drift_pct = $drift_worst"
 end
