@@ -135,16 +135,15 @@ xperiphery d_6t sel_6t selb_6t vdd_p vdda_p 0 periphery16
 .ic v(xsram.xcontrol.xreg_d6.net5)={vdd*data} v(xsram.xcontrol.xreg_d7.net5)={vdd*data}
 
 * ANALYSIS
-* The middle node of each access stack settles by leakage alone. It starts from the operating
-* point, where it is at its balance, and the drift of the current from 10 us to 20 us shows it
-* stays there. Runs: checkerboard with the registers at 00, at FF, then the inverse at 00.
+* The middle node of each access stack settles by leakage alone, so the run starts from the
+* operating point, where it is at its balance. The settling after a write is taken by the
+* standby bench. Runs: checkerboard with the registers at 00, at FF, then the inverse at 00.
 .options method=trap klu noopiter cshunt=1e-17
 .csparam vdda_level={vdda}
 .control
 * Figures are carried between runs in variables, since each run's vectors stay in its own plot.
 set i_worst = 0
 set split_worst = 10
-set drift_worst = 0
 let run = 0
 while run < 3
   if run = 1
@@ -192,9 +191,6 @@ while run < 3
   if split < $split_worst
     set split_worst = "$&split"
   end
-  if drift > $drift_worst
-    set drift_worst = "$&drift"
-  end
   let run = run + 1
 end
 
@@ -207,7 +203,6 @@ if split_ratio > 0.9
   echo "i_array_ua = $&i_array_ua"
   echo "ratio_6t = $ratio_text"
   echo "periphery_share = $share_text"
-  echo "leakage_drift_pct = $drift_worst"
 end
 .endc
 .end

@@ -1,10 +1,12 @@
-control and decoder power-up, clock running and stopped
+control and decoder power-up, clock running and stopped, and with the timing latch set
 
 * SUPPLIES
-* No .ic: the state after the ramp is what the latches power up in. The ramp starts at 0 V so the
-* operating point sets no latch.
+* Passes 1 and 2 have no .ic that acts: the state after the ramp is what the latches power up in.
+* The ramp starts at 0 V so the operating point sets no latch. Pass 3 starts at full supply
+* (powered = 1) with the timing latch set.
 .param ramp = 0.5u
-VDD vdd 0 PWL(0 0 {ramp} {vdd})
+.param powered = 0
+VDD vdd 0 PWL(0 {vdd * powered} {ramp} {vdd})
 
 * STIMULUS
 * The clock runs at 20 ns in the first pass and is held low in the second. Its driver sits on the
@@ -73,6 +75,11 @@ Cdr5 dr5 0 5f
 Cdr6 dr6 0 5f
 Cdr7 dr7 0 5f
 
+* LATCH SET
+* Slave node net5 of the kit register holds ACT and net2 its inverse. GO is held low through the
+* operating point, so the chain starts at rest as if the latch had just come up set.
+.ic v(xcontrol.xlatch.net5)={vdd * powered} v(xcontrol.xlatch.net2)=0 v(xcontrol.GO)=0
+
 * ANALYSIS
 * The run ends 250 ns after the supply passes 90 %.
 .options method=gear reltol=1e-4
@@ -127,6 +134,50 @@ end
 if ok
   let wl_max_mv = 1000 * worst
   print wl_max_mv
+end
+
+* PASS 3
+* The latch starts set at full supply with the clock stopped. The time to clear runs from the
+* start until PRE_N and every wordline have fallen below 10 % of VDD for the last time.
+* noopiter: the operating point with the latch set gave NaN in 1 of 4 samples at ss_1p08V_m20C
+* without it (doc/design_notes.rst).
+alterparam powered = 1
+reset
+option noopiter
+tran 0.02n 100n
+let t_end = time[length(time) - 1]
+meas tran pre_n_start find v(pre_n) at=0
+meas tran pre_n_last find v(pre_n) at=99n
+let cleared = 0
+if t_end > 99.9e-9
+  if pre_n_start > $&supply_90
+    if pre_n_last < $&pre_on
+      let cleared = 1
+    end
+  end
+end
+if cleared = 0
+  echo "pass 3: the run stopped early, the latch did not start set or PRE_N stayed high"
+end
+meas tran t_clear when v(pre_n)=$&pre_on fall=LAST
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran peak max v(wl$row)
+  meas tran wl_last find v(wl$row) at=99n
+  if wl_last > $&pre_on
+    echo "pass 3: wordline $row still high at the end of the run"
+    let cleared = 0
+  end
+  if peak > $&pre_on
+    meas tran t_wl when v(wl$row)=$&pre_on fall=LAST
+    echo "pass 3: wordline $row rose to $&peak V and fell at $&t_wl s"
+    if t_wl > t_clear
+      let t_clear = t_wl
+    end
+  end
+end
+if cleared
+  let clear_ns = t_clear * 1e9
+  print clear_ns
 end
 .endc
 .end

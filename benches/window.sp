@@ -21,49 +21,11 @@ vlow low_s 0 0
 vtrim0 trim0_s 0 {vdd}
 
 * CIRCUIT
-* Bit 0 of the macro: control, decoder, columns 0 and 1 and the output latch of bit 0.
-* The other 14 columns are replaced by the gate load that they put on the shared nets.
 .include $ROOT/benches/pin_drivers.inc
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/decoder.spice
 .include $ROOT/spice/column.spice
-
-.subckt bit0_slice CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 TRIM0 TRIM1 VDD VDDA VSS
-xcontrol CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 RA1 RA2 RA3 RA4 SEL SELB
-+ DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 PRE_N WLEN SAE WDEN LE VDD VSS control
-xdecoder RA1 RA2 RA3 RA4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
-xcol0 bl0 blb0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N SAE WDEN SELB DR0 data0 VDD VDDA VSS VSS column
-xcol1 bl1 blb1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N SAE WDEN SEL DR0 data0 VDD VDDA VSS VSS column
-cwire_data0 data0 VSS 6f
-xout0 data0 LE Q0 VDD VSS dout
-
-* LOAD OF THE OTHER 14 COLUMNS
-* estimates from the gate charge of sg13_lv devices at tt, 1.7 fF/um NMOS and 1.4 fF/um PMOS
-cgate_wl0 WL0 VSS 14f
-cgate_wl1 WL1 VSS 14f
-cgate_wl2 WL2 VSS 14f
-cgate_wl3 WL3 VSS 14f
-cgate_wl4 WL4 VSS 14f
-cgate_wl5 WL5 VSS 14f
-cgate_wl6 WL6 VSS 14f
-cgate_wl7 WL7 VSS 14f
-cgate_wl8 WL8 VSS 14f
-cgate_wl9 WL9 VSS 14f
-cgate_wl10 WL10 VSS 14f
-cgate_wl11 WL11 VSS 14f
-cgate_wl12 WL12 VSS 14f
-cgate_wl13 WL13 VSS 14f
-cgate_wl14 WL14 VSS 14f
-cgate_wl15 WL15 VSS 14f
-cgate_sae SAE VSS 17.5f
-cgate_wden WDEN VSS 13f
-cgate_pre PRE_N VSS 25f
-cgate_sel SEL VSS 26f
-cgate_selb SELB VSS 26f
-cgate_le LE VSS 8f
-.ends bit0_slice
+.include $ROOT/benches/bit0_slice.inc
 
 xdrivers clk_s en_s we_s a0_s a1_s a2_s low_s low_s d_s d_s d_s d_s d_s d_s d_s d_s trim0_s low_s
 + CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TRIM0 TRIM1 vdd_bench 0 pin_drivers
@@ -81,9 +43,19 @@ cq0 q0 0 10f
 .csparam vdd_level={vdd}
 .csparam vdda_level={vdda}
 .control
+* COLUMN NETS
+* Nets inside xcol0 and xcol1, named once here: the true and false node of the cell in row r
+* are {$cell_true}r and {$cell_false}r, and the column's sense enable is {$sense_enable}.
+set cell_true = q
+set cell_false = qb
+set sense_enable = xperiphery.sae_col
+
+save v(q0)
 foreach c 0 1
-  save v(xslice.bl{$c}) v(xslice.blb{$c}) v(xslice.xcol{$c}.xperiphery.sae_col)
-  save v(xslice.xcol{$c}.q0) v(xslice.xcol{$c}.qb0) v(xslice.xcol{$c}.q1) v(xslice.xcol{$c}.qb1)
+  save v(xslice.bl{$c}) v(xslice.blb{$c}) v(xslice.xcol{$c}.{$sense_enable})
+  foreach r 0 1 2
+    save v(xslice.xcol{$c}.{$cell_true}{$r}) v(xslice.xcol{$c}.{$cell_false}{$r})
+  end
 end
 tran 0.2n 80n
 
@@ -94,7 +66,7 @@ let half = vdd_level / 2
 let split_min = vdda_level
 let fired = 0
 foreach c 0
-  meas tran t_sae when v(xslice.xcol{$c}.xperiphery.sae_col)=$&half rise=1 td=50n
+  meas tran t_sae when v(xslice.xcol{$c}.{$sense_enable})=$&half rise=1 td=50n
   let diff = v(xslice.blb{$c}) - v(xslice.bl{$c})
   meas tran split find diff at=$&t_sae
   if t_sae > 50e-9 and t_sae < 50e-9 + 10e-9
@@ -105,7 +77,7 @@ foreach c 0
   end
 end
 foreach c 1
-  meas tran t_sae when v(xslice.xcol{$c}.xperiphery.sae_col)=$&half rise=1 td=70n
+  meas tran t_sae when v(xslice.xcol{$c}.{$sense_enable})=$&half rise=1 td=70n
   let diff = v(xslice.bl{$c}) - v(xslice.blb{$c})
   meas tran split find diff at=$&t_sae
   if t_sae > 70e-9 and t_sae < 70e-9 + 10e-9
@@ -116,28 +88,51 @@ foreach c 1
   end
 end
 
-* A written cell counts once it holds the new data by more than half of VDDA.
+* READS
+* Q0 reads 0 from word 4 and then 1 from word 5, each checked 1 ns before the next edge (the
+* run ends at 80 ns, so the second at 79 ns).
+let reads_right = 0
+meas tran q_first find v(q0) at=69n
+meas tran q_second find v(q0) at=79n
+if q_first < 0.2 * vdd_level
+  let reads_right = reads_right + 1
+end
+if q_second > 0.8 * vdd_level
+  let reads_right = reads_right + 1
+end
+
+* CELLS
+* A cell holds 1 when its true node ends more than half of VDDA above its false node. Each
+* entry below is 100 * column + 10 * row + data. The written cells are column 0, rows 0 (now 1)
+* and 1 (now 0). The writes half-select column 1 in rows 0 (holding 1) and 1 (holding 0), and
+* the reads touch both cells of row 2 (column 0 holding 0, column 1 holding 1).
+let last = length(time) - 1
 let flipped = 0
-foreach c 0
-  let now1 = v(xslice.xcol{$c}.q0) - v(xslice.xcol{$c}.qb0)
-  let now0 = v(xslice.xcol{$c}.qb1) - v(xslice.xcol{$c}.q1)
-  if now1[length(now1) - 1] > 0.5 * vdda_level
-    let flipped = flipped + 1
-  end
-  if now0[length(now0) - 1] > 0.5 * vdda_level
-    let flipped = flipped + 1
+let held = 0
+foreach entry 1 10 101 110 20 121
+  let column = floor($entry / 100)
+  let row = floor(($entry - 100 * column) / 10)
+  let data = $entry - 100 * column - 10 * row
+  let cell = v(xslice.xcol{$&column}.{$cell_true}{$&row}) - v(xslice.xcol{$&column}.{$cell_false}{$&row})
+  let right = (2 * data - 1) * cell[last] gt 0.5 * vdda_level
+  if column = 0 and row < 2
+    let flipped = flipped + right
+  else
+    let held = held + right
   end
 end
-* A transient that stopped early gives no figure.
-let t_end = time[length(time) - 1]
-if t_end < 79.9e-9
-  let fired = 0
-  let flipped = -1
-end
-echo "cells_flipped = $&flipped"
-if fired = 2
-  let min_split_mv = split_min * 1000
-  echo "min_split_mv = $&min_split_mv"
+echo "reads_right = $&reads_right"
+echo "cells_held = $&held"
+
+* No figure unless the transient reached its end, Q0 returned both reads and the cells that
+* were read or half-selected kept their data.
+let t_end = time[last]
+if t_end > 79.9e-9 and reads_right = 2 and held = 4
+  echo "cells_flipped = $&flipped"
+  if fired = 2 and flipped = 2
+    let min_split_mv = split_min * 1000
+    echo "min_split_mv = $&min_split_mv"
+  end
 end
 .endc
 .end

@@ -101,6 +101,70 @@ Read timing
   (two dlygate4sd3 and one dlygate4sd1), and the clear of the timing latch is held back by
   two dlygate4sd3 (about 0.7 ns at tt), so LE stays open for about 0.5 ns after the data has
   arrived. The write window still ends at END_TAP.
+- END_TAP was then taken from stage 10 of the chain at every trim code, while LE opens a
+  fixed delay after SAE, so each later code shortened the time LE was open. The trim bench
+  writes and reads both data values through bit 0 at each code in turn. On that chain it
+  read all 8 words, but at sf_1p08V_m20C LE was open only 0.40 ns at code 11 against
+  0.81 ns at code 01, and Q crossed 50 % only 98 ps before LE fell (249 ps at
+  tt_1p20V_27C). Runs: `signoff sim signoff/sram32x8.toml trim --corner CORNER --samples 0`
+  on the chain of commit d3d122e.
+- The end branch of the chain now starts at the selected tap, so END_TAP follows SAE_TAP by
+  the same delay at every code. The branch is one inverter at 0.13 um, which keeps the
+  load on the select node small, and three at 0.95, 0.7 and 0.5 um. A branch that began
+  with a 0.95 um stage slowed every tap in a hand run of the chain alone. Without the old
+  end stages as its load the last trim pair was too fast (code 11 at about 1.3 times code
+  01 in that hand run), so that pair went from 0.27 to 0.45 um. The write window now ends
+  a fixed delay after the selected tap, so it is shortest at code 00, where it ends about
+  where the fixed window ended.
+- With the new branch SAE_TAP follows GO by 0.59, 0.75, 0.95 and 1.17 ns at codes 00 to 11
+  at tt_1p20V_27C (0.78, 1, 1.27 and 1.55 times code 01), and the trim bench gives the
+  figures below (same command, with `--samples 10` for the sampled rows). LE open is the
+  shortest time LE was open over the 8 reads, and the margin is the smallest time from Q
+  crossing 50 % to LE falling.
+
+  .. list-table:: Trim bench, chain with the end branch at the selected tap
+     :header-rows: 1
+
+     * - Corner
+       - Samples
+       - Reads right
+       - LE open (ns)
+       - Margin (ns)
+     * - tt_1p20V_27C
+       - none
+       - 8
+       - 0.86
+       - 0.63
+     * - ss_1p08V_m20C
+       - none
+       - 8
+       - 1.04
+       - 0.61
+     * - ff_1p32V_85C
+       - none
+       - 8
+       - 0.78
+       - 0.61
+     * - ff_1p32V_85C
+       - 10
+       - 8 in each
+       - 0.77
+       - 0.62
+     * - sf_1p08V_m20C
+       - none
+       - 8
+       - 0.90
+       - 0.59
+     * - sf_1p08V_m20C
+       - 10
+       - 8 in each
+       - 0.87
+       - 0.58
+     * - fs_1p08V_85C
+       - none
+       - 8
+       - 1.18
+       - 0.88
 
 Simulation
 ----------
@@ -167,7 +231,45 @@ Simulation
   away from balance). The leakage bench therefore starts in standby from the operating
   point, with the data registers set by .ic instead of written, and takes the mean over
   the last 2 us of a 20 us standby.
+- Started from the operating point, the drift of the leakage bench held by construction
+  (0.00002 %). The standby bench now writes word 0 through the bit-0 slice and then stands
+  by, and the drift of the VDDA current from 10 us to 20 us of standby is the figure: 1.15 %
+  at tt_1p20V_27C and 0.002 % at ff_1p32V_85C
+  (`signoff sim signoff/sram32x8.toml standby --corner CORNER --samples 0`). A copy of the tt
+  deck with more averages shows the current of the slice falling from 0.587 nA (0.5 to 1 us
+  of standby) to 0.550 nA (1.5 to 2 us), 0.526 nA (9.5 to 10 us) and 0.519 nA (19.5 to
+  20 us). The middle nodes are still settling at 20 us at tt, and a drift taken from 1 us
+  to 2 us would be 6.7 %.
 - Two of 10 power_up samples at ss_1p08V_m20C stopped with "timestep too small" at the
   clock driver during the ramp. reltol 1e-4 with gear fixed it.
 - In the wtv bench one ff sample stopped with "timestep too small" on the bitline at the
   flip. abstol 1e-14 fixed it and moved the other results by less than 0.1 mV.
+- The decode bench (control and decoder without cells, 64 cycles) stopped with "timestep
+  too small" at node CLK 173 ns into the run at tt_1p20V_27C with gear steps at the default
+  reltol. Damped trapezoidal steps (xmu 0.4) ran it to its end at tt and ss but stopped at
+  ff_1p32V_85C after 793 ns, again at CLK. Gear steps at reltol 5e-4, as in the
+  checkerboard, ran the ff deck to its end (about 9 minutes on a shared machine), and the
+  bench now uses them.
+
+Power-up
+--------
+
+- The power_up bench held EN low and took its figure from 90 % of the supply, so a timing
+  latch that came up set and cleared itself was never seen. A third pass now starts at full
+  supply with the latch set (.ic on the slave node of the kit register, with GO held low
+  through the operating point so that the chain starts at rest) and the clock stopped.
+  PRE_N and every wordline were low again 3.81 ns after the start at ss_1p08V_m20C and
+  2.36 ns at ff_1p32V_85C (`signoff sim signoff/sram32x8.toml power_up --corner CORNER
+  --samples 0`). On the way wordline 0 rose to 1.11 V at ss: the latch that comes up set
+  runs one access of the row held in the address registers. That can only change cells
+  whose data power-up leaves undefined anyway.
+- In the first sampled run of the new pass, sample 3 at ss_1p08V_m20C found no operating
+  point with the latch set: every node came out NaN, the transient stopped at its first
+  point at the clock driver, and the bench still printed a time of 0 ns because its checks
+  read measures that had failed. Pass 3 now sets noopiter (straight to gmin stepping, as
+  the macro benches do), which solved that sample by hand (3.86 ns), and it gives a figure
+  only when the run reached its end with PRE_N high at the start and low at the end.
+  Passes 1 and 2 keep their options. With 10 samples the time to clear is 3.76 to 3.86 ns
+  at ss_1p08V_m20C and 2.34 to 2.37 ns at ff_1p32V_85C (`signoff sim
+  signoff/sram32x8.toml power_up --corner ss_1p08V_m20C,ff_1p32V_85C --samples 10`).
+

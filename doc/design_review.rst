@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had no part in it and
 worked concrete cases through it by hand. A second reading of the plan and the
-specification added cases S1 to S3. Each case that held is listed below with its fix and
-the run or test that covers it. The status column says where it stands in the first cut
-on transistors (schematic netlists with estimated wire loads).
+specification added cases S1 to S3, and a reading of the first cut on transistors added
+DR11 onwards. Each case that held is listed below with its fix and the run or test that
+covers it. The status column says where it stands in the first cut on transistors
+(schematic netlists with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,68 @@ on transistors (schematic netlists with estimated wire loads).
      - window bench, own row write_window (both written cells of bit 0 flipped, 40
        samples, every corner)
      - built; met at every corner in the CI run (2 cells in every sample)
+   * - DR11
+     - high
+     - The checkerboard writes A1 xor A0, so rows r, r^2, r^4 and r^8 always hold the same
+       word. With RA3 stuck at 0, words 8 to 15 and 24 to 31 overwrite rows 0 to 3 and 8 to
+       11 with the same data and all 512 bits still read back, and RA2 or RA4 stuck passes
+       too. A read of word 2r+1 half-selects word 2r, which was read one cycle before and is
+       rewritten before its next read, so a read disturb of the even columns was never read
+       back.
+     - The decode bench runs control, decoder and the periphery of columns 0 (SELB) and 1
+       (SEL) through all 32 addresses, each written and then read. Every access must raise
+       its wordline and its column's enable above 90 % of VDD, and the bench prints the
+       highest voltage of every wordline, SAE_COL and WDEN_COL that must stay low. The
+       inverse pass of the checkerboard reads from word 31 down to word 0, so each even word
+       is read one cycle after the read of its odd neighbour, at no extra cycles.
+     - decode bench, own row decode_off (at most 100 mV, every corner); checkerboard and
+       function_tt rows with the descending reads
+     - built; decode_off met at every corner, 5.0 to 10.7 mV (worst at ff, tt 7.0 mV).
+       With RA3 tied low in a copy of the decode deck at tt, 32 selections were missed and
+       no figure was printed. The new checkerboard stimulus was checked by reading its PWLs
+       back against the bench's expected words (tests/test_checkerboard_data.py), not by a
+       run
+   * - DR12
+     - high
+     - END_TAP was tap 10 of the delay chain at every trim code, while LE opens a fixed delay
+       after SAE, so each later code took its delay out of the time LE is open. In the trim
+       bench at sf_1p08V_m20C and code 11, LE was open 0.40 ns (0.81 ns at code 01) and Q
+       crossed 50 % only 98 ps before LE fell.
+     - The end branch of the delay chain starts at the selected tap, so END_TAP follows
+       SAE_TAP by the same delay at every code and LE stays open as long at every code. The
+       last trim stage pair went from 0.27 um to 0.45 um to keep code 11 at about 1.5 times
+       code 01 without the old end stages as its load.
+     - trim bench on the bit-0 slice (each code writes and reads both data values), own rows
+       trim_reads (8 of 8) and trim_latch_margin (at least 0.2 ns), 10 samples, every corner
+     - built; met at every corner without mismatch and in 10 samples at sf_1p08V_m20C and
+       ff_1p32V_85C, 8 of 8 reads and at least 0.58 ns; the other corners not yet run with
+       samples. On the chain of commit d3d122e the margin row fails (98 ps at sf)
+   * - DR14
+     - medium
+     - leakage_settled started from the operating point, where every stack middle node is
+       already at its balance, so its drift held by construction. power_up held EN low and
+       opened its window at 90 % of the supply, so a timing latch that came up set and
+       cleared itself left no trace.
+     - The standby bench writes word 0 through the bit-0 slice, then stands by for 20 us
+       and takes the drift of the VDDA current from 10 us to 20 us of standby. The power_up
+       bench has a third pass that starts at full supply with the timing latch set by .ic
+       and the clock stopped, and prints the time until PRE_N and every wordline are low.
+     - standby bench, row leakage_settled (at most 2 %, tt and ff); power_up bench, own row
+       power_up_clear (at most 20 ns, one clock cycle, 10 samples at ss and ff)
+     - built; leakage_settled 1.15 % at tt and 0.002 % at ff. A copy of the tt deck
+       drifts 6.7 % from 1 us to 2 us of standby, so the row now follows the settling.
+       power_up_clear met in 10 samples, 3.76 to 3.86 ns at ss and 2.34 to 2.37 ns at ff.
+       With the clear path of the latch cut, pass 3 gives no figure
+   * - DR15
+     - medium
+     - The power bench checked Q0 and Q1 only, with A0 always 0. The window bench printed
+       its split without checking Q0 or that the cells it read, wrote and half-selected kept
+       their data.
+     - The power bench drives A0 both ways and checks all 8 bits of all 8 reads before it
+       prints p_active_uw. The window bench prints only when Q0 returned both reads and the
+       four cells it read or half-selected kept their data, and names its probes of the
+       column's inner nets once, at the top of its control block.
+     - active_power, sae_split and write_window rows
+     - built; active_power 121.9 uW at tt with all 8 bits of all 8 reads right; the window
+       bench at sf_1p08V_m20C read Q0 right and kept its cells (no samples run)
+

@@ -47,7 +47,19 @@ transistors (access_time, sa_offset) are judged on the schematic for now.
 | write_window (own) | 2 of 2 cells | 2 in every sample | every corner, 40 samples |
 | write_hold (own) | margin at least 0 | 106 mV (bitline at -6 mV) | sf_1p08V_m20C |
 | cell_leakage_ff (own) | at most 3.3 nA | 0.80 nA | ff_1p32V_85C |
-| leakage_settled (own) | at most 2 % | 0.00002 % | tt and ff |
+| leakage_settled (own) | at most 2 % | 1.15 % (ff 0.002 %), standby bench, hand runs | tt and ff |
+| decode_off (own) | at most 100 mV | 10.7 mV worst (tt 7.0 mV) | every corner |
+| trim_reads (own) | 8 reads | 8 at every corner; 8 in each of 10 samples at sf and ff | every corner |
+| trim_latch_margin (own) | at least 0.2 ns | 0.58 ns worst (sf sample), tt 0.63 ns | every corner, 10 samples at sf and ff |
+| power_up_clear (own) | at most 20 ns | 3.86 ns worst (ff 2.37 ns) | ss_1p08V_m20C, ff_1p32V_85C, 10 samples |
+
+The last five rows were added or moved after that CI run, and their figures come from
+runs of `signoff sim` on their own bench (doc/design_notes.rst). The delay chain was also
+changed after that run, so that END_TAP follows the selected tap. At code 01 SAE_COL now
+rises 64 ps later in the window bench at sf_1p08V_m20C, where the smallest split went from
+677 to 737 mV (`signoff sim signoff/sram32x8.toml window --corner sf_1p08V_m20C --samples 0`).
+The rows that depend on that timing (access_time, sae_split, write_window, active_power
+and the checkerboard) need a new CI run.
 
 Standby leakage at ff_1p32V_85C splits into the 16 column peripheries (write drivers,
 amplifier inputs and precharge, 9.3 nA or 4.3 %) and the 256 cells with their access stacks
@@ -71,7 +83,7 @@ design notes give the numerical stops that led to these settings.
 | A[4:0] | input | A[4:1] selects the row, A[0] the column of each pair |
 | D[7:0] | input | write data |
 | Q[7:0] | output | read data, held until the next read completes |
-| TRIM[1:0] | input | sense-enable delay code, tied to 01 for every specification row |
+| TRIM[1:0] | input | sense-enable delay code, 00 to 11 for about 0.75, 1, 1.25 and 1.5 times the delay at 01; 01 for every specification row but the trim rows |
 | VDD | supply | periphery |
 | VDDA | supply | array cells and bitline precharge |
 | VSS | ground | common ground and substrate |
