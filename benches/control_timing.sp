@@ -49,30 +49,32 @@ xcontrol clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 ra1 ra2 ra
 xdecoder ra1 ra2 ra3 ra4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
 
 * LOADS
-* Estimates until the column is drawn: 64 access gates of 0.3 fF on each wordline, 3 fF of
-* precharge gate per column on PRE_N, 2 fF per mux leg on SAE, WDEN, SEL and SELB, and
-* two write drivers on each data register, each with 10 fF of wire on the shared nets.
-Cgate0 wl0 0 19.2f
-Cgate1 wl1 0 19.2f
-Cgate2 wl2 0 19.2f
-Cgate3 wl3 0 19.2f
-Cgate4 wl4 0 19.2f
-Cgate5 wl5 0 19.2f
-Cgate6 wl6 0 19.2f
-Cgate7 wl7 0 19.2f
-Cgate8 wl8 0 19.2f
-Cgate9 wl9 0 19.2f
-Cgate10 wl10 0 19.2f
-Cgate11 wl11 0 19.2f
-Cgate12 wl12 0 19.2f
-Cgate13 wl13 0 19.2f
-Cgate14 wl14 0 19.2f
-Cgate15 wl15 0 19.2f
-Cpre pre_n 0 58f
-Csae sae 0 42f
-Cwden wden 0 42f
-Csel sel 0 26f
-Cselb selb 0 26f
+* Gate estimates: 64 access gates of 0.3 fF on each wordline, 3 fF of precharge gate per
+* column on PRE_N, 2 fF per mux leg on SAE, WDEN, SEL and SELB, and two write drivers on each
+* data register, with 10 fF of wire on the shared nets. The wire of the 16 drawn slices is
+* added as extracted: 1.6 fF a slice on each wordline, 1.5 on PRE_N, 1.2 on SAE,
+* 1.5 on WDEN and 8.0 on the select line.
+Cgate0 wl0 0 44.8f
+Cgate1 wl1 0 44.8f
+Cgate2 wl2 0 44.8f
+Cgate3 wl3 0 44.8f
+Cgate4 wl4 0 44.8f
+Cgate5 wl5 0 44.8f
+Cgate6 wl6 0 44.8f
+Cgate7 wl7 0 44.8f
+Cgate8 wl8 0 44.8f
+Cgate9 wl9 0 44.8f
+Cgate10 wl10 0 44.8f
+Cgate11 wl11 0 44.8f
+Cgate12 wl12 0 44.8f
+Cgate13 wl13 0 44.8f
+Cgate14 wl14 0 44.8f
+Cgate15 wl15 0 44.8f
+Cpre pre_n 0 82.3f
+Csae sae 0 61.2f
+Cwden wden 0 66f
+Csel sel 0 90f
+Cselb selb 0 90f
 Cle le 0 26f
 Cdr0 dr0 0 5f
 Cdr1 dr1 0 5f

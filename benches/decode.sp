@@ -44,33 +44,35 @@ xout0 data0 le q0 vdd_core 0 dout
 cq0 q0 0 10f
 
 * LOADS
-* Bitlines with the wire estimate of the column. Each wordline carries the access gates of all
-* 16 columns, and the shared nets the gate load of the other 14 columns as in the bit-0 slice.
-cwire_bl0 bl0 0 8f
-cwire_blb0 blb0 0 8f
-cwire_bl1 bl1 0 8f
-cwire_blb1 blb1 0 8f
-cgate_wl0 wl0 0 16f
-cgate_wl1 wl1 0 16f
-cgate_wl2 wl2 0 16f
-cgate_wl3 wl3 0 16f
-cgate_wl4 wl4 0 16f
-cgate_wl5 wl5 0 16f
-cgate_wl6 wl6 0 16f
-cgate_wl7 wl7 0 16f
-cgate_wl8 wl8 0 16f
-cgate_wl9 wl9 0 16f
-cgate_wl10 wl10 0 16f
-cgate_wl11 wl11 0 16f
-cgate_wl12 wl12 0 16f
-cgate_wl13 wl13 0 16f
-cgate_wl14 wl14 0 16f
-cgate_wl15 wl15 0 16f
-cgate_sae sae 0 17.5f
-cgate_wden wden 0 13f
-cgate_pre pre_n 0 25f
-cgate_sel sel 0 26f
-cgate_selb selb 0 26f
+* Bitlines with the wire of the drawn slice, as extracted. Each wordline carries the
+* access gates of all 16 columns and 16 slices of wordline wire (1.6 fF each), and the shared
+* nets the gate load of the other 14 columns as in the bit-0 slice, with the extracted wire of
+* all 16 slices (PRE_N 1.5, SAE 1.2, WDEN 1.5 and the select line 8.0 fF a slice).
+cwire_bl0 bl0 0 15.5f
+cwire_blb0 blb0 0 15.5f
+cwire_bl1 bl1 0 15.5f
+cwire_blb1 blb1 0 15.5f
+cgate_wl0 wl0 0 41.6f
+cgate_wl1 wl1 0 41.6f
+cgate_wl2 wl2 0 41.6f
+cgate_wl3 wl3 0 41.6f
+cgate_wl4 wl4 0 41.6f
+cgate_wl5 wl5 0 41.6f
+cgate_wl6 wl6 0 41.6f
+cgate_wl7 wl7 0 41.6f
+cgate_wl8 wl8 0 41.6f
+cgate_wl9 wl9 0 41.6f
+cgate_wl10 wl10 0 41.6f
+cgate_wl11 wl11 0 41.6f
+cgate_wl12 wl12 0 41.6f
+cgate_wl13 wl13 0 41.6f
+cgate_wl14 wl14 0 41.6f
+cgate_wl15 wl15 0 41.6f
+cgate_sae sae 0 36.7f
+cgate_wden wden 0 37f
+cgate_pre pre_n 0 49.3f
+cgate_sel sel 0 90f
+cgate_selb selb 0 90f
 cgate_le le 0 8f
 
 * ANALYSIS

@@ -46,9 +46,10 @@ cq0 q0 0 10f
 * COLUMN NETS
 * Nets inside xcol0 and xcol1, named once here: the true and false node of the cell in row r
 * are {$cell_true}r and {$cell_false}r, and the column's sense enable is {$sense_enable}.
+* The names are those of the extracted slice; with --schematic the enable is xperiphery.sae_col.
 set cell_true = q
 set cell_false = qb
-set sense_enable = xperiphery.sae_col
+set sense_enable = xperiphery_sae_col
 
 save v(q0)
 foreach c 0 1
@@ -62,13 +63,20 @@ tran 0.2n 80n
 * MEASURES
 * Split at the 50 % point of each column's own SAE_COL: even columns in cycle 2, odd in cycle 3.
 * A column counts as fired only if its SAE_COL rose within 10 ns of its read's clock edge.
+* The split at the decision is read 0.3 ns later, after the amplifier's kickback.
 let half = vdd_level / 2
 let split_min = vdda_level
+let late_min = vdda_level
 let fired = 0
 foreach c 0
   meas tran t_sae when v(xslice.xcol{$c}.{$sense_enable})=$&half rise=1 td=50n
   let diff = v(xslice.blb{$c}) - v(xslice.bl{$c})
   meas tran split find diff at=$&t_sae
+  let t_late = t_sae + 0.3e-9
+  meas tran late find diff at=$&t_late
+  if late < late_min
+    let late_min = late
+  end
   if t_sae > 50e-9 and t_sae < 50e-9 + 10e-9
     let fired = fired + 1
   end
@@ -80,6 +88,11 @@ foreach c 1
   meas tran t_sae when v(xslice.xcol{$c}.{$sense_enable})=$&half rise=1 td=70n
   let diff = v(xslice.bl{$c}) - v(xslice.blb{$c})
   meas tran split find diff at=$&t_sae
+  let t_late = t_sae + 0.3e-9
+  meas tran late find diff at=$&t_late
+  if late < late_min
+    let late_min = late
+  end
   if t_sae > 70e-9 and t_sae < 70e-9 + 10e-9
     let fired = fired + 1
   end
@@ -131,7 +144,9 @@ if t_end > 79.9e-9 and reads_right = 2 and held = 4
   echo "cells_flipped = $&flipped"
   if fired = 2 and flipped = 2
     let min_split_mv = split_min * 1000
+    let decision_split_mv = late_min * 1000
     echo "min_split_mv = $&min_split_mv"
+    echo "decision_split_mv = $&decision_split_mv"
   end
 end
 .endc

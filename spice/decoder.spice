@@ -22,22 +22,4 @@ xrow13 PA1 PB3 WLEN WL13 VDD VSS wl_driver
 xrow14 PA2 PB3 WLEN WL14 VDD VSS wl_driver
 xrow15 PA3 PB3 WLEN WL15 VDD VSS wl_driver
 
-* WORDLINE WIRE
-* Estimate of 16 cells at 0.6 fF each, until the array is drawn.
-Cwire0 WL0 VSS 9.6f
-Cwire1 WL1 VSS 9.6f
-Cwire2 WL2 VSS 9.6f
-Cwire3 WL3 VSS 9.6f
-Cwire4 WL4 VSS 9.6f
-Cwire5 WL5 VSS 9.6f
-Cwire6 WL6 VSS 9.6f
-Cwire7 WL7 VSS 9.6f
-Cwire8 WL8 VSS 9.6f
-Cwire9 WL9 VSS 9.6f
-Cwire10 WL10 VSS 9.6f
-Cwire11 WL11 VSS 9.6f
-Cwire12 WL12 VSS 9.6f
-Cwire13 WL13 VSS 9.6f
-Cwire14 WL14 VSS 9.6f
-Cwire15 WL15 VSS 9.6f
 .ends
