@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout test check clean crossings access-reference
+.PHONY: all netlists layout test check clean crossings access-reference plots
 
 # MAIN JOB
 all: netlists layout
@@ -74,3 +74,8 @@ crossings: netlists
 # Outside CI: the access bench with tight integration beside the CI settings.
 access-reference: netlists
 	scripts/access_reference.sh
+
+# PLOTS
+# doc/column_slice.png is drawn from the slice's GDS by scripts/plot_slice.py.
+plots: layout
+	$(LAYOUT_PYTHON) scripts/plot_slice.py build/layout/column.gds doc/column_slice.png

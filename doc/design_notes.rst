@@ -2,14 +2,15 @@ Design notes
 ============
 
 Each entry records a design failure met while building the macro: what failed, its cause
-and the fix. Figures come from schematic netlists with estimated wire loads, from the run
-named beside them.
+and the fix. Each figure comes from the run named beside it. Entries written before the
+column was drawn come from schematic netlists with estimated wire loads; later ones say
+whether the column was extracted.
 
 Device sweep and the choice of lengths
 --------------------------------------
 
 The off-current of single sg13_lv devices was swept against length and width before the
-cell was sized (device_sweep bench, Vgs = 0, |Vds| = VDD).
+cell was sized (device_sweep bench, Vgs = 0, magnitude of Vds = VDD).
 
 .. list-table:: Off-current at ff_1p32V_85C
    :header-rows: 1
@@ -291,6 +292,108 @@ Read timing
        - 8
        - 1.18
        - 0.88
+
+Column slice
+------------
+
+The slice is drawn by layout/column.tcl, one Magic script, under the kit's ordinary logic
+rules. It is 5.0 um wide and 94 um tall: 16 cells in 8 mirrored pairs (6.0 um a pair) with
+the precharge below them, then the sense amplifier, the mux leg and the write driver. BL and
+BLB run on Metal2, the wordlines and the control lines across the slice on Metal3, and the
+supplies on Metal4 straps (VDDA, VSSA and VSS over the cells, VDD and VSS over the periphery).
+Two neighbouring cell pairs share their bitline contacts and a substrate tie row at their
+boundary. The amplifier's input pair is drawn common-centroid with a dummy at each end, and
+the amplifier is mirrored about the slice centre.
+
+- Magic's own DRC gave no error where the kit's KLayout deck flagged pSD.k (minimum pSD area,
+  0.25 um^2) on the first substrate ties of the cells. The ties are now 1.0 x 0.3 um. Magic
+  also wants 0.005 um of Metal1 around each Via1, which KLayout did not flag.
+- A single VDD strap beside BLB had nothing mirrored beside BL. The periphery now has two VDD
+  straps, at x 0.2 to 0.6 and 4.4 to 4.8 um.
+- The first drawn amplifier had a large systematic offset (section above).
+
+Extracted wire of the slice (Magic, from `signoff run signoff/column.toml`): BL 15.4 fF and
+BLB 15.7 fF, 1.6 fF on each wordline, 1.5 fF on PRE_N, 1.2 fF on SAE, 1.5 fF on WDEN and
+8.0 fF on the select line, which runs over BL on Metal3. Before the slice was drawn the
+bitlines carried an estimate of 8 fF and each wordline 9.6 fF for 16 cells, against 25.6 fF
+for 16 slices now. Those estimates are gone, and the benches that have no columns (power_up,
+control_timing, decode and the other 14 columns of the bit-0 slice) add the extracted wire
+of the slices that they leave out.
+
+Sense amplifier offset on the column
+------------------------------------
+
+- The first offset bench held both bitlines from sources through 2 kohm, which undid the
+  kickback of the input pair. The bench now senses on the column as it reads: the precharge
+  releases the bitlines at 0.5 ns, a bench step couples the split onto each bitline through
+  0.5 fF at 0.7 ns, and SAE rises at 1.0 ns. Nothing holds the bitlines while the amplifier
+  fires. The split is read at SAE, the decision from out_l, out_r and the data line, and the
+  search bisects the step. On the schematic column at ff_1p32V_85C the sigma was 9.1 mV over
+  10 samples with floating bitlines
+  (`signoff sim signoff/sram32x8.toml offset --corner ff_1p32V_85C --samples 10`), against
+  7.9 mV over 40 samples with the held bitlines in the CI run of commit ff2dcf1.
+- At ss, 1.08 V and 85 C (a crossing) every sample failed with the latch still between the
+  rails 1.5 ns after SAE. Near zero split the latch resolves slowly there. The decision is now
+  read 3 ns after SAE, and a comparison whose latch is still unresolved at that time ends the
+  search at its split, since only a split within a fraction of a millivolt of the threshold
+  leaves the latch undecided that long. At ff, 1.08 V and 85 C this happened in 2 of 10
+  samples. The macro's reads see splits of several hundred millivolts, which resolve in well under
+  a nanosecond.
+- The first drawn amplifier had a systematic offset between +59 and +104 mV on the extracted
+  slice at tt_1p20V_27C without mismatch, against -0.3 mV on the schematic. The input pair
+  was drawn A B B A on one diffusion, so drain_l owned both unshared end strips (1.36 um^2
+  each) and drain_r one shared middle strip. drain_l carried 3.46 fF against 2.89 fF on
+  drain_r, and sae_col ran beside BLB and drain_r only (1.28 fF into BLB, 0.01 fF into BL).
+  The pair is now drawn on three diffusions, [S A D_A] [D_B B S B D_B] [D_A A S], which keeps
+  the centroid and gives each drain two end strips. Every node of the amplifier is mirrored
+  about the slice centre, and sae_col has a mirrored copy beside BL. drain_l and drain_r now
+  carry 3.77 and 3.76 fF, and the offset without mismatch is +1.8 mV at tt_1p20V_27C, +0.9 mV
+  at ff_1p32V_85C and +2.8 mV at ss_1p08V_m20C
+  (`signoff sim signoff/sram32x8.toml offset --corner CORNER --samples 0`, extracted slice).
+  Most of what remains comes from the bitlines themselves: BL carries 15.39 fF of wire and
+  BLB 15.73 fF, with wden_col, sa_out and data_b beside BLB and DOUT and the cell supply
+  vias beside BL.
+
+Integration settings of the access bench
+----------------------------------------
+
+``make access-reference`` runs the access bench with gear steps, reltol 1e-4 and a 20 ps
+step (scripts/access_reference.sh) beside the bench as CI runs it (damped trapezoidal steps,
+xmu 0.4). Both ran on the same extracted column, as drawn before the sense amplifier was
+mirrored.
+
+.. list-table:: Access time, extracted column (ns)
+   :header-rows: 1
+
+   * - Corner and temperature
+     - CI settings
+     - Reference
+     - Difference
+   * - tt_1p20V_27C, -20 C
+     - 2.532
+     - 2.530
+     - +0.1 %
+   * - tt_1p20V_27C, 85 C
+     - 2.711
+     - 2.732
+     - -0.8 %
+   * - tt, 1.08 V, -20 C
+     - 3.284
+     - 3.236
+     - +1.5 %
+   * - ss_1p08V_m20C, -20 C
+     - 4.145
+     - 4.107
+     - +0.9 %
+   * - ss_1p08V_m20C, 85 C
+     - 4.297
+     - 4.254
+     - +1.0 %
+
+The CI settings agree with the reference within 1.5 %, so the access bench keeps them. Gear
+steps at reltol 5e-4, the checkerboard's settings, had read about 5 % slower than the damped
+steps on the schematic, so they are the further of the two from the reference. A reference
+run takes about 35 minutes a corner and temperature.
 
 Simulation
 ----------

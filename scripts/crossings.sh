@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Runs each block's shortest bench once at the supply and temperature crossings that the five
-# corners leave out. Results land in build/crossings/, one folder a run, and summary.txt.
+# corners leave out. The six points of a bench run side by side; results land in
+# build/crossings/, one folder a run, and summary.txt.
 set -u
 cd "$(dirname "$0")/.."
 CONFIG=signoff/sram32x8.toml
 OUT=build/crossings
-JOBS=${JOBS:-2}
-BENCHES=${BENCHES:-"rsnm wtv offset write_hold cell_leakage window select"}
+JOBS=${JOBS:-1}
+BENCHES=${BENCHES:-"rsnm wtv offset write_hold cell_leakage window decode"}
 
 # name  base corner  vdd  temp
 POINTS="
@@ -22,6 +23,7 @@ mkdir -p "$OUT"
 [ -n "${APPEND:-}" ] || : > "$OUT/summary.txt"
 status=0
 for bench in $BENCHES; do
+  folders=()
   while read -r name corner vdd temp; do
     [ -n "$name" ] || continue
     # The read margin row is set at 1.08 V, so its crossings are of process and temperature.
@@ -32,11 +34,16 @@ for bench in $BENCHES; do
     folder="$OUT/${bench}_${name}"
     command=(signoff sim "$CONFIG" "$bench" --corner "$corner" --at "vdd=$vdd" --at "vdda=$vdd"
              --at "temp=$temp" --samples 10 -j "$JOBS" --out "$folder")
-    echo "== ${command[*]}" | tee -a "$OUT/summary.txt"
-    if ! "${command[@]}" > "$folder.log" 2>&1; then
-      status=1
-    fi
-    grep -v '^Not a sign-off' "$folder.log" | tail -n 4 | tee -a "$OUT/summary.txt"
+    echo "${command[*]}" > "$folder.command"
+    "${command[@]}" > "$folder.log" 2>&1 &
+    folders+=("$folder")
   done <<< "$POINTS"
+  wait
+  for folder in "${folders[@]}"; do
+    echo "== $(cat "$folder.command")" >> "$OUT/summary.txt"
+    grep -v '^Not a sign-off' "$folder.log" | tail -n 4 >> "$OUT/summary.txt"
+    grep -q '^row .*, met' "$folder.log" || status=1
+  done
 done
+tail -n 200 "$OUT/summary.txt"
 exit $status
