@@ -8,6 +8,7 @@ CONFIG=signoff/sram32x8.toml
 OUT=build/crossings
 JOBS=${JOBS:-1}
 BENCHES=${BENCHES:-"rsnm wtv offset write_hold cell_leakage window decode"}
+SAMPLED="rsnm wtv offset window"  # benches whose rows have mismatch samples
 
 # name  base corner  vdd  temp
 POINTS="
@@ -32,8 +33,10 @@ for bench in $BENCHES; do
       name=${name/1p32V/1p08V}
     fi
     folder="$OUT/${bench}_${name}"
+    samples=0
+    [[ " $SAMPLED " == *" $bench "* ]] && samples=10
     command=(signoff sim "$CONFIG" "$bench" --corner "$corner" --at "vdd=$vdd" --at "vdda=$vdd"
-             --at "temp=$temp" --samples 10 -j "$JOBS" --out "$folder")
+             --at "temp=$temp" --samples "$samples" -j "$JOBS" --out "$folder")
     echo "${command[*]}" > "$folder.command"
     "${command[@]}" > "$folder.log" 2>&1 &
     folders+=("$folder")
