@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by readers who had no part i
 worked concrete cases through it by hand. A second reading of the plan and the
 specification added cases S1 to S3, and a reading of the first cut on transistors added
 DR11 onwards. Each case that held is listed below with its fix and the run or test that
-covers it. The status column says where it stands in the first cut on transistors
-(schematic netlists with estimated wire loads).
+covers it. The status column gives the CI run of commit 295599c, in which every macro bench
+simulates the extracted netlist of the drawn column slice, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,9 @@ covers it. The status column says where it stands in the first cut on transistor
        it, overruns CI.
      - The checkerboard has a time limit and no fault is aimed at it.
      - run times in README
-     - open: DR7_STATUS
+     - open: the checkerboard took 48 to 53 minutes a corner and the whole CI run
+       88 minutes, over the 25 and 30 minutes planned, while five checkerboards of 128
+       cycles each hold one core; no fault is aimed at it
    * - DR8
      - medium
      - A met rsnm or wtv row fails after a new draw of seeds.
@@ -103,7 +105,7 @@ covers it. The status column says where it stands in the first cut on transistor
        and 1, the other columns as their gate load) with mismatch, reads both bitline
        polarities and takes the split at each column's own SAE_COL.
      - window bench, own row sae_split (at least 100 mV, 40 samples, every corner)
-     - built; met at every corner in the CI run, worst 568 mV at sf_1p08V_m20C
+     - built; met at every corner, worst 493 mV at sf_1p08V_m20C
    * - S2
      - medium
      - All data bits of every functional test were equal, so swapped or bridged data
@@ -119,7 +121,7 @@ covers it. The status column says where it stands in the first cut on transistor
        mismatch.
      - window bench, own row write_window (both written cells of bit 0 flipped, 40
        samples, every corner)
-     - built; met at every corner in the CI run (2 cells in every sample)
+     - built; met at every corner (2 cells in every sample)
    * - DR11
      - high
      - The checkerboard writes A1 xor A0, so rows r, r^2, r^4 and r^8 always hold the same
@@ -136,8 +138,8 @@ covers it. The status column says where it stands in the first cut on transistor
        is read one cycle after the read of its odd neighbour, at no extra cycles.
      - decode bench, own row decode_off (at most 100 mV, every corner); checkerboard and
        function_tt rows with the descending reads
-     - built; decode_off met at every corner, 5.0 to 10.7 mV (worst at ff, tt 7.0 mV).
-       With RA3 tied low in a copy of the decode deck at tt, 32 selections were missed and
+     - built; decode_off met at every corner, 3.5 to 7.5 mV (worst at ff). With RA3 tied
+       low in a copy of the decode deck at tt, 32 selections were missed and
        no figure was printed. The new checkerboard stimulus was checked by reading its PWLs
        back against the bench's expected words (tests/test_checkerboard_data.py), not by a
        run
@@ -154,7 +156,10 @@ covers it. The status column says where it stands in the first cut on transistor
      - trim bench on the bit-0 slice (each code writes and reads both data values), own rows
        trim_reads (8 of 8) and trim_latch_margin (at least 0.2 ns) at every corner, and the
        same two with 10 samples at sf_1p08V_m20C and ff_1p32V_85C
-     - built; TRIM_STATUS. On the chain of commit d3d122e the margin row fails (98 ps at sf)
+     - open; trim_reads met at every corner and trim_latch_margin at tt, ff, sf and fs
+       (0.28 to 0.64 ns), and both with 10 samples at sf and ff (at least 0.222 ns). On the
+       extracted column trim_latch_margin misses at ss_1p08V_m20C (0.156 ns), which is on
+       signoff/pending. On the chain of commit d3d122e the margin row fails (98 ps at sf)
    * - DR14
      - medium
      - leakage_settled started from the operating point, where every stack middle node is
@@ -167,10 +172,10 @@ covers it. The status column says where it stands in the first cut on transistor
        and the clock stopped, and prints the time until PRE_N and every wordline are low.
      - standby bench, row leakage_settled (at most 2 %, tt and ff); power_up bench, own row
        power_up_clear (at most 20 ns, one clock cycle, 10 samples at ss and ff)
-     - built; leakage_settled 1.15 % at tt and 0.002 % at ff. A copy of the tt deck
-       drifts 6.7 % from 1 us to 2 us of standby, so the row now follows the settling.
-       power_up_clear met in 10 samples, 3.76 to 3.86 ns at ss and 2.34 to 2.37 ns at ff.
-       With the clear path of the latch cut, pass 3 gives no figure
+     - built; leakage_settled 0.77 % at tt and 0.001 % at ff. A copy of the tt deck
+       drifts 6.7 % from 1 us to 2 us of standby (schematic column), so the row now follows
+       the settling. power_up_clear met in 10 samples, at most 3.90 ns at ss and 2.38 ns at
+       ff. With the clear path of the latch cut, pass 3 gives no figure
    * - DR15
      - medium
      - The power bench checked Q0 and Q1 only, with A0 always 0. The window bench printed
@@ -181,15 +186,15 @@ covers it. The status column says where it stands in the first cut on transistor
        four cells it read or half-selected kept their data, and names its probes of the
        column's inner nets once, at the top of its control block.
      - active_power, sae_split and write_window rows
-     - built; active_power 121.9 uW at tt with all 8 bits of all 8 reads right; the window
-       bench at sf_1p08V_m20C read Q0 right and kept its cells (no samples run)
+     - built; active_power 142.0 uW at tt with all 8 bits of all 8 reads right;
+       sae_split and write_window met at every corner with their checks in place
    * - DR13
      - medium
      - The offset bench held both bitlines at VDDA - 0.1 V from sources through 2 kohm, a
-       40 ps time constant, which undid the kickback of the 8/0.15 um input pair. On the
-       floating bitlines of the column the high bitline drops by 0.46 V (sf) to 0.61 V (ff)
-       when SAE_COL rises, and at sf the split falls from 677 mV at SAE_COL to 517 mV at the
-       decision.
+       40 ps time constant, which undid the kickback of the 8/0.15 um input pair. In a
+       simulation of the first cut's bit-0 slice the floating high bitline dropped by 0.46 V
+       (sf) to 0.61 V (ff) when SAE_COL rose, and at sf the split fell from 677 mV at
+       SAE_COL to 517 mV at the decision.
      - The offset bench senses on the whole column (its extracted netlist once drawn). The
        precharge releases the bitlines, a bench step couples the split onto each through
        0.5 fF, and nothing holds them while the amplifier fires. The split is read at SAE
@@ -197,7 +202,9 @@ covers it. The status column says where it stands in the first cut on transistor
        also prints the smallest split 0.3 ns after SAE_COL.
      - sa_offset row (40 samples, every corner, extracted); tests of the split read-back
        in tests/test_threshold_search.py
-     - built; OFFSET_STATUS
+     - built; sa_offset met at every corner on the extracted column, 5.92 to 6.88 mV
+       (worst at ff), and 7.77 mV at ff with --seed 1. The window bench reads the smallest
+       split 0.3 ns after SAE_COL at 406 mV at sf_1p08V_m20C (493 mV at SAE_COL)
    * - DR16
      - medium
      - The access time at tt_1p20V_27C and 85 C read 2.540 ns with damped trapezoidal steps
