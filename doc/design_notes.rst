@@ -299,12 +299,13 @@ Read timing
   of 10 samples at sf), with all 8 reads right. The amplifier, the mux leg and the data line
   are slower with the slice's bitline wire (15.4 fF against the 8 fF estimate) and the
   select line's 8 fF a slice, while the point where LE closes did not move. As a first
-  attempt, one more dlygate4sd3 in the latch clear (three in all) gave a margin of 0.61 ns
-  at ss_1p08V_m20C and 0.83 ns at tt_1p20V_27C on the trim bench without mismatch
-  (extracted column, `signoff sim signoff/sram32x8.toml trim --corner CORNER --samples 0`).
-  It delays PRE_N and the end of every access by one more gate delay, and it has not been
-  run through the other rows, so it is not in the circuit yet and trim_latch_margin stands
-  on signoff/pending.
+  attempt, one more dlygate4sd3 in the latch clear (three in all) gave a margin of at least
+  0.61 ns at every corner (0.61 ns at ss_1p08V_m20C, 0.83 ns at tt_1p20V_27C) and at least
+  0.61 ns in the 10 samples at sf_1p08V_m20C and ff_1p32V_85C, with all reads right
+  (extracted column, `signoff sim signoff/sram32x8.toml trim -j 8` on a copy with the extra
+  gate). It delays PRE_N and the end of every access by one more gate delay, and it has not
+  been run through the other rows, so it is not in the circuit yet and trim_latch_margin
+  stands on signoff/pending.
 
 Column slice
 ------------

@@ -64,9 +64,9 @@ The source column says which.
 
 trim_latch_margin is on signoff/pending. At ss_1p08V_m20C the extracted column's heavier
 data path leaves Q only 0.156 ns before LE closes, although all 8 reads are right. Holding
-the latch clear back by one more delay gate gave 0.61 ns at ss and 0.83 ns at tt on the
-trim bench (design notes), but it was not run through the whole configuration and is not
-in the circuit yet. The model, the self-test and the datasheet are the other open items.
+the latch clear back by one more delay gate gave at least 0.61 ns at every corner and in
+the samples on the trim bench (design notes), but it was not run through the whole
+configuration and is not in the circuit yet. The model, the self-test and the datasheet are the other open items.
 
 Standby leakage at ff_1p32V_85C splits into the 16 column peripheries (write drivers,
 amplifier inputs and precharge, 9.3 nA or 4.4 %) and the 256 cells with their access stacks
