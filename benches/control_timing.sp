@@ -107,6 +107,7 @@ Cend11 end11 0 8f
 .tran 20p 80n
 .csparam half = {vdd/2}
 .csparam high = {0.9*vdd}
+.csparam low = {0.1*vdd}
 
 * MEASURES
 .control
@@ -120,6 +121,7 @@ meas tran read_sae_le trig v(sae) val=$&half td=20n rise=1 targ v(le) val=$&half
 meas tran read_clk_le trig v(clk) val=$&half td=20n rise=1 targ v(le) val=$&half td=20n rise=1
 meas tran read_le_end trig v(clk) val=$&half td=20n rise=1 targ v(le) val=$&half td=20n fall=1
 meas tran read_pre_n_end find v(pre_n) at=39n
+meas tran read_wl_rise trig v(wl10) val=$&low td=20n rise=1 targ v(wl10) val=$&high td=20n rise=1
 meas tran settle_pa_fall trig v(xdecoder.pa0) val=$&half td=20n fall=1 targ v(wlen) val=$&half td=20n rise=1
 meas tran settle_pb_fall trig v(xdecoder.pb0) val=$&half td=20n fall=1 targ v(wlen) val=$&half td=20n rise=1
 meas tran settle_pa_rise trig v(xdecoder.pa2) val=$&half td=20n rise=1 targ v(wlen) val=$&half td=20n rise=1

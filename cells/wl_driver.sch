@@ -51,7 +51,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l25 lab=nand_out}
 C {lab_pin.sym} 20 270 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 20 330 0 1 {name=l27 lab=WL}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VDD}
-T {drives 64 access gates and the wire, rise under 100 ps} 60 280 0 0 0.2 0.2 {}
+T {drives 64 access gates and 16 slices of wire, about 0.13 ns rise at tt} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MN4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l29 lab=nand_out}
 C {lab_pin.sym} 520 270 0 1 {name=l30 lab=WL}

@@ -210,6 +210,12 @@ Row decoder and delay chain
   which gives 0.75, 1, 1.24 and 1.53 times the code-01 delay at tt.
 - A 2.4 um output PMOS gave a wordline rise of 113 ps against 100 ps. It is 3.0 um now
   (99 ps).
+  Those figures had the 9.6 fF wire estimate on each wordline. With the extracted wire of
+  16 drawn slices (25.6 fF) the 10 to 90 % rise of a read wordline is 126 ps at tt_1p20V_27C
+  (control_timing bench, read_wl_rise), so the 100 ps aim is no longer met. The split rows
+  (sae_split, slice_read) hold with it, and the driver was not resized. The same bench stops
+  at its operating point at ss_1p08V_m20C ("timestep too small" at node clk), also without
+  this measure; it has no row and is not run in CI.
 - The taps fall with IN, so END_TAP stays high for only about 0.4 ns, long enough to reset
   the timing latch in every run so far. The pulse width is not printed as a figure.
 - The plan resets the timing latch a short delay after SAE on reads. Here END_TAP ends

@@ -12,7 +12,7 @@ dev = [
     ("n", "MN1", "nand_out", "WLEN", "stack_upper", "VSS", "1.2", "0.13", "3-stack at 3x width, WLEN on top as the late input"),
     ("n", "MN2", "stack_upper", "PB", "stack_lower", "VSS", "1.2", "0.13", "3-stack at 3x width"),
     ("n", "MN3", "stack_lower", "PA", "VSS", "VSS", "1.2", "0.13", "3-stack at 3x width"),
-    ("p", "MP4", "WL", "nand_out", "VDD", "VDD", "3.0", "0.13", "drives 64 access gates and the wire, rise under 100 ps"),
+    ("p", "MP4", "WL", "nand_out", "VDD", "VDD", "3.0", "0.13", "drives 64 access gates and 16 slices of wire, about 0.13 ns rise at tt"),
     ("n", "MN4", "WL", "nand_out", "VSS", "VSS", "1.2", "0.13", "holds WL low against bitline coupling"),
 ]
 sch(pins, dev, OUT / "wl_driver.sch")
