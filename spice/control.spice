@@ -42,12 +42,14 @@ xselb SELB sel_reg VDD VSS sg13g2_inv_2
 
 * TIMING LATCH
 * END_TAP clears the latch, so a latch that powers up set ends its own access within one chain delay.
-* The clear is held back by about 0.7 ns at tt so that LE stays open after the amplifier and
-* the data line have settled (the amplifier takes about 0.6 ns from SAE_COL at tt).
+* The clear is held back by three delay gates, about 1.05 ns at tt, so that LE stays open after
+* the amplifier, the mux leg and the data line have settled under the extracted bitline and
+* select wire (two gates left 0.156 ns of margin at ss_1p08V_m20C; three leave 0.61 ns).
 xend end_n end_tap VDD VSS sg13g2_inv_2
 xclear_delay1 clear_d1 end_tap VDD VSS sg13g2_dlygate4sd3_1
 xclear_delay2 clear_d2 clear_d1 VDD VSS sg13g2_dlygate4sd3_1
-xclear clear_n clear_d2 VDD VSS sg13g2_inv_2
+xclear_delay3 clear_d3 clear_d2 VDD VSS sg13g2_dlygate4sd3_1
+xclear clear_n clear_d3 VDD VSS sg13g2_inv_2
 xlatch ACT clock enable clear_n VDD VSS sg13g2_dfrbpq_1
 xprecharge PRE_N ACT VDD VSS sg13g2_buf_4
 
