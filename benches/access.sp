@@ -53,7 +53,9 @@ cq7 q7 0 10f
 .include $ROOT/benches/array_state.inc
 
 * ANALYSIS
-.options method=trap klu noopiter abstol=1e-10 vntol=1e-5 xmu=0.4
+* Damped trapezoidal steps stopped with too small a timestep at the CLK and WE pins at
+* ff_1p32V_85C and fs_1p08V_85C, 85 C, so the deck takes the checkerboard's gear settings.
+.options method=gear klu noopiter abstol=1e-10 vntol=1e-5 reltol=5e-4
 .control
 save v(CLK) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 0.2n 250n
