@@ -304,14 +304,13 @@ Read timing
   fell to 0.156 ns at ss_1p08V_m20C (0.48 ns at tt, 0.28 ns at sf, 0.222 ns in the worst
   of 10 samples at sf), with all 8 reads right. The amplifier, the mux leg and the data line
   are slower with the slice's bitline wire (15.4 fF against the 8 fF estimate) and the
-  select line's 8 fF a slice, while the point where LE closes did not move. As a first
-  attempt, one more dlygate4sd3 in the latch clear (three in all) gave a margin of at least
-  0.61 ns at every corner (0.61 ns at ss_1p08V_m20C, 0.83 ns at tt_1p20V_27C) and at least
-  0.61 ns in the 10 samples at sf_1p08V_m20C and ff_1p32V_85C, with all reads right
-  (extracted column, `signoff sim signoff/sram32x8.toml trim -j 8` on a copy with the extra
-  gate). It delays PRE_N and the end of every access by one more gate delay, and it has not
-  been run through the other rows, so it is not in the circuit yet and trim_latch_margin
-  stands on signoff/pending.
+  select line's 8 fF a slice, while the point where LE closes did not move.
+- The fix is one more dlygate4sd3 in the latch clear (three in all), which holds LE open
+  about 0.35 ns longer and delays PRE_N and the end of every access by as much. In the CI
+  run of commit 9c01880 the margin is 0.613 ns at ss_1p08V_m20C and 0.83 ns at tt (0.66 to
+  1.09 ns at the other corners), and at least 0.606 ns in the 10 samples at sf_1p08V_m20C
+  and ff_1p32V_85C, with all reads right (extracted column). power_up_clear grew from 3.90
+  to 4.36 ns at ss_1p08V_m20C, against 20 ns.
 
 Column slice
 ------------
@@ -378,9 +377,17 @@ Integration settings of the access bench
 ----------------------------------------
 
 ``make access-reference`` runs the access bench with gear steps, reltol 1e-4 and a 20 ps
-step (scripts/access_reference.sh) beside the bench as CI runs it (damped trapezoidal steps,
-xmu 0.4). Both ran on the same extracted column, as drawn before the sense amplifier was
-mirrored.
+step (scripts/access_reference.sh) beside the bench as CI runs it.
+
+- The bench first ran with damped trapezoidal steps (xmu 0.4), which agreed with the
+  reference within 1.5 % at tt_1p20V_27C and ss_1p08V_m20C on the column as drawn before the
+  sense amplifier was mirrored (2.532 against 2.530 ns at tt and -20 C, 4.297 against
+  4.254 ns at ss and 85 C).
+- In the CI run of commit 9d10450, with the third delay gate in the latch clear, those
+  steps stopped with 'timestep too small' at ff_1p32V_85C and fs_1p08V_85C, 85 C (nodes WE
+  and CLK, 32 ns and 116 ns into the run), so access_time went unmeasured at two corners.
+  The bench now takes the checkerboard's settings, gear steps at reltol 5e-4, which ran at
+  every corner. The table compares them with the reference on the same circuit.
 
 .. list-table:: Access time, extracted column (ns)
    :header-rows: 1
@@ -390,30 +397,30 @@ mirrored.
      - Reference
      - Difference
    * - tt_1p20V_27C, -20 C
-     - 2.532
-     - 2.530
-     - +0.1 %
+     - 2.670
+     - 2.636
+     - +1.3 %
    * - tt_1p20V_27C, 85 C
-     - 2.711
-     - 2.732
-     - -0.8 %
+     - 2.873
+     - 2.844
+     - +1.0 %
    * - tt, 1.08 V, -20 C
-     - 3.284
-     - 3.236
+     - 3.420
+     - 3.368
      - +1.5 %
    * - ss_1p08V_m20C, -20 C
-     - 4.145
-     - 4.107
-     - +0.9 %
+     - 4.333
+     - 4.281
+     - +1.2 %
    * - ss_1p08V_m20C, 85 C
-     - 4.297
-     - 4.254
-     - +1.0 %
+     - 4.512
+     - 4.435
+     - +1.7 %
 
-The CI settings agree with the reference within 1.5 %, so the access bench keeps them. Gear
-steps at reltol 5e-4, the checkerboard's settings, had read about 5 % slower than the damped
-steps on the schematic, so they are the further of the two from the reference. A reference
-run takes about 35 minutes a corner and temperature.
+The CI figures come from the CI run of commit 9c01880, the reference figures from
+`make access-reference` on the same commit (the reference runs only, each on one core). The
+gear settings agree with the reference within 1.7 %, on the slow side. A reference run took
+about 25 minutes a corner and temperature on a shared machine.
 
 Simulation
 ----------

@@ -156,10 +156,11 @@ simulates the extracted netlist of the drawn column slice, unless it names anoth
      - trim bench on the bit-0 slice (each code writes and reads both data values), own rows
        trim_reads (8 of 8) and trim_latch_margin (at least 0.2 ns) at every corner, and the
        same two with 10 samples at sf_1p08V_m20C and ff_1p32V_85C
-     - open; trim_reads met at every corner and trim_latch_margin at tt, ff, sf and fs
-       (0.28 to 0.64 ns), and both with 10 samples at sf and ff (at least 0.222 ns). On the
-       extracted column trim_latch_margin misses at ss_1p08V_m20C (0.156 ns), which is on
-       signoff/pending. On the chain of commit d3d122e the margin row fails (98 ps at sf)
+     - met; on the extracted column trim_reads at every corner and trim_latch_margin at
+       least 0.613 ns (ss_1p08V_m20C), and both with 10 samples at sf and ff (at least
+       0.606 ns), after a third delay gate in the latch clear (CI run of commit 9c01880).
+       Two gates had left 0.156 ns at ss. On the chain of commit d3d122e the margin row
+       fails (98 ps at sf)
    * - DR14
      - medium
      - leakage_settled started from the operating point, where every stack middle node is
@@ -172,9 +173,9 @@ simulates the extracted netlist of the drawn column slice, unless it names anoth
        and the clock stopped, and prints the time until PRE_N and every wordline are low.
      - standby bench, row leakage_settled (at most 2 %, tt and ff); power_up bench, own row
        power_up_clear (at most 20 ns, one clock cycle, 10 samples at ss and ff)
-     - built; leakage_settled 0.77 % at tt and 0.001 % at ff. A copy of the tt deck
+     - built; leakage_settled 0.84 % at tt and 0.002 % at ff (CI run of commit 9c01880). A copy of the tt deck
        drifts 6.7 % from 1 us to 2 us of standby (schematic column), so the row now follows
-       the settling. power_up_clear met in 10 samples, at most 3.90 ns at ss and 2.38 ns at
+       the settling. power_up_clear met in 10 samples, at most 4.36 ns at ss and 2.71 ns at
        ff. With the clear path of the latch cut, pass 3 gives no figure
    * - DR15
      - medium
@@ -213,5 +214,6 @@ simulates the extracted netlist of the drawn column slice, unless it names anoth
      - A reference run of the access bench with gear steps, reltol 1e-4 and a 20 ps step
        (make access-reference) beside the settings that CI uses.
      - make access-reference; the comparison is in the design notes
-     - built; CI settings within 1.5 % of the reference at tt_1p20V_27C and
+     - built; the access bench now uses gear steps at reltol 5e-4, after damped trapezoidal
+       steps stopped at ff and fs at 85 C; within 1.7 % of the reference at tt_1p20V_27C and
        ss_1p08V_m20C (extracted column)

@@ -30,7 +30,7 @@ standard cells).
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run of `make check`
-(.ci/run on a clean clone of commit 295599c), with the sample count of the row. The column
+(.ci/run on a clean clone of commit 9c01880), with the sample count of the row. The column
 is the extracted netlist of the drawn slice in every macro bench; control, decoder, output
 latches and the cell benches (rsnm, wtv, write_hold, cell_leakage) are schematic netlists.
 The source column says which.
@@ -39,34 +39,34 @@ The source column says which.
 |---|---|---|---|
 | function_tt | 512 bits | 512 at tt_1p20V_27C | extracted column |
 | checkerboard | 512 bits | 512 at every corner | extracted column |
-| access_time | at most 6 ns | 4.50 ns at ss_1p08V_m20C, 85 C (tt 2.80 ns) | extracted column |
-| access_time_cold (stretch) | at most 4 ns | 3.40 ns at tt, 1.08 V, -20 C | extracted column |
+| access_time | at most 6 ns | 4.51 ns at ss_1p08V_m20C, 85 C (tt 2.87 ns) | extracted column |
+| access_time_cold (stretch) | at most 4 ns | 3.42 ns at tt, 1.08 V, -20 C | extracted column |
 | standby_leakage | at most 1 uA | 0.213 uA at ff_1p32V_85C | extracted column |
 | leakage_vs_6t (stretch) | at most 0.8 | 0.446 at tt_1p20V_27C (0.827 against the same core) | extracted column |
 | rsnm, mean - 3 sigma, 1.08 V | at least 60 mV | 105.6 mV at ff_1p32V_85C, 40 samples | schematic cell |
 | wtv, mean - 3 sigma | at least 200 mV | 261.9 mV at ss_1p08V_m20C, 40 samples | schematic cell |
 | sa_offset, sigma | at most 12 mV | 6.88 mV at ff_1p32V_85C (5.92 mV least), 40 samples | extracted column |
-| active_power | at most 250 uW | 142.0 uW at tt_1p20V_27C | extracted column |
+| active_power | at most 250 uW | 144.6 uW at tt_1p20V_27C | extracted column |
 | power_up, highest wordline | at most 100 mV | 0.014 mV at ff_1p32V_85C, 10 samples | schematic |
-| power_up_clear (own) | at most 20 ns | 3.90 ns at ss_1p08V_m20C (ff 2.38 ns), 10 samples | schematic |
-| sae_split (own) | at least 100 mV | 493 mV at sf_1p08V_m20C (tt 698 mV), 40 samples | extracted column |
+| power_up_clear (own) | at most 20 ns | 4.36 ns at ss_1p08V_m20C (ff 2.71 ns), 10 samples | schematic |
+| sae_split (own) | at least 100 mV | 499 mV at sf_1p08V_m20C (tt 702 mV), 40 samples | extracted column |
 | write_window (own) | 2 of 2 cells | 2 in every sample, every corner, 40 samples | extracted column |
 | write_hold (own) | margin at least 0 | 106.3 mV at sf_1p08V_m20C | schematic |
 | cell_leakage_ff (own) | at most 3.3 nA | 0.80 nA at ff_1p32V_85C | schematic cell |
 | reference_rsnm (own) | at least 60 mV | 88.7 mV at ff_1p32V_85C, 40 samples | schematic cell |
-| leakage_settled (own) | at most 2 % | 0.77 % at tt_1p20V_27C (ff 0.001 %) | extracted column |
-| decode_off (own) | at most 100 mV | 7.5 mV at ff_1p32V_85C (tt 3.5 mV) | schematic |
+| leakage_settled (own) | at most 2 % | 0.84 % at tt_1p20V_27C (ff 0.002 %) | extracted column |
+| decode_off (own) | at most 100 mV | 7.5 mV at ff_1p32V_85C (tt 4.8 mV) | schematic |
 | trim_reads (own) | 8 reads | 8 at every corner | extracted column |
-| trim_latch_margin (own) | at least 0.2 ns | **0.156 ns at ss_1p08V_m20C, not met** (tt 0.48 ns) | extracted column |
+| trim_latch_margin (own) | at least 0.2 ns | 0.613 ns at ss_1p08V_m20C (tt 0.83 ns) | extracted column |
 | trim_reads_mismatch (own) | 8 reads | 8 in every sample at sf and ff, 10 samples | extracted column |
-| trim_latch_margin_mismatch (own) | at least 0.2 ns | 0.222 ns at sf_1p08V_m20C, 10 samples | extracted column |
+| trim_latch_margin_mismatch (own) | at least 0.2 ns | 0.606 ns at sf_1p08V_m20C, 10 samples | extracted column |
 | slice_read (own, signoff/column.toml) | at least 100 mV | 563 mV at ss_1p08V_m20C | extracted slice alone |
 
-trim_latch_margin is on signoff/pending. At ss_1p08V_m20C the extracted column's heavier
-data path leaves Q only 0.156 ns before LE closes, although all 8 reads are right. Holding
-the latch clear back by one more delay gate gave at least 0.61 ns at every corner and in
-the samples on the trim bench (design notes), but it was not run through the whole
-configuration and is not in the circuit yet. The model, the self-test and the datasheet are the other open items.
+In that run signoff/sram32x8.toml ended SIGNOFF FAIL for one item only: trim_latch_margin
+was still on signoff/pending, and signoff fails a pending row under which nothing fails.
+That row is removed in the commit after 9c01880, which has not been through a whole run.
+Every row above was met. The model, the self-test and the datasheet are the open items on
+signoff/pending.
 
 Standby leakage at ff_1p32V_85C splits into the 16 column peripheries (write drivers,
 amplifier inputs and precharge, 9.3 nA or 4.4 %) and the 256 cells with their access stacks
@@ -77,15 +77,16 @@ reference_rsnm); against a 6T array with the same core and one access device the
 282.1 mV at ss (schematic, before this run); sa_offset 7.77 mV at ff; sae_split 489.9 mV at
 sf and write_window 2 in every sample (extracted column, the design of this run).
 
-The checkerboard took 48 to 53 minutes a corner in that run, and the whole of .ci/run took
-88 minutes on eight cores. For its first 15 minutes the run shared the machine with other
-simulations, so both times read somewhat long. The checkerboard is the longest run and
-starts first; five of them hold five cores for most of the run, so the 30-minute aim is
-out of reach while each of the five corners takes one core for 50 minutes. The checkerboard
-integrates with gear steps at reltol 5e-4, the window and trim benches with gear steps, the
-decode bench with gear steps at reltol 5e-4, and the other macro benches with damped
-trapezoidal steps; the access bench's settings agree with a tight-tolerance reference run
-within 1.5 % (design notes).
+The checkerboard took about 75 minutes a corner in that run, and the whole of .ci/run about
+123 minutes on eight cores, while the machine also ran two tight-tolerance access runs and
+model bench runs for most of that time, so both times read long. On an idle machine the
+previous whole run took 88 minutes with the checkerboard at 48 to 53 minutes a corner. The
+checkerboard is the longest run and starts first; five of them hold five cores for most of
+the run, so the 30-minute aim is out of reach while each of the five corners takes one core
+for 50 minutes. The checkerboard and the access bench integrate with gear steps at reltol
+5e-4, the window and trim benches with gear steps, the decode bench with gear steps at
+reltol 5e-4, and the power bench with damped trapezoidal steps. The access bench's settings
+agree with a tight-tolerance reference run within 1.7 % (design notes).
 
 ## Drawn slice
 
@@ -104,7 +105,7 @@ the sense amplifier magnified three times.
 | Space beside wide metal | only the Metal4 straps (0.4 um) are wide; 0.50 um from their neighbours (at least 0.24) | scripts/kit_rules.py in `make test` |
 
 The 16 slices of the array take 7,517 um^2. Control, decoder, delay chain and output
-latches are not drawn. The control's 53 kit cells take 1,246 um^2 by the areas in the kit's
+latches are not drawn. The control's 54 kit cells take 1,262 um^2 by the areas in the kit's
 Liberty, and we estimate the 348 transistors of the decoder, delay chain and output latches
 at 2 um^2 each, plus 30 % for wiring, which puts the macro at about 10,000 um^2 (0.01 mm^2).
 Area does not gate.
