@@ -306,7 +306,9 @@ Read timing
   are slower with the slice's bitline wire (15.4 fF against the 8 fF estimate) and the
   select line's 8 fF a slice, while the point where LE closes did not move.
 - The fix is one more dlygate4sd3 in the latch clear (three in all), which holds LE open
-  about 0.35 ns longer and delays PRE_N and the end of every access by as much. In the CI
+  longer (1.20 against 0.84 ns at tt, 1.44 against 0.98 ns at ss_1p08V_m20C, trim bench in
+  the CI runs of 9c01880 and 295599c) and delays PRE_N and the end of every access by as
+  much. In the CI
   run of commit 9c01880 the margin is 0.613 ns at ss_1p08V_m20C and 0.83 ns at tt (0.66 to
   1.09 ns at the other corners), and at least 0.606 ns in the 10 samples at sf_1p08V_m20C
   and ff_1p32V_85C, with all reads right (extracted column). power_up_clear grew from 3.90
@@ -417,8 +419,8 @@ step (scripts/access_reference.sh) beside the bench as CI runs it.
      - 4.435
      - +1.7 %
 
-The CI figures come from the CI run of commit 9c01880, the reference figures from
-`make access-reference` on the same commit (the reference runs only, each on one core). The
+The CI figures come from the CI run of commit 9c01880, the reference figures from the
+reference half of scripts/access_reference.sh on the same commit, each corner on one core. The
 gear settings agree with the reference within 1.7 %, on the slow side. A reference run took
 about 25 minutes a corner and temperature on a shared machine.
 

@@ -173,9 +173,9 @@ simulates the extracted netlist of the drawn column slice, unless it names anoth
        and the clock stopped, and prints the time until PRE_N and every wordline are low.
      - standby bench, row leakage_settled (at most 2 %, tt and ff); power_up bench, own row
        power_up_clear (at most 20 ns, one clock cycle, 10 samples at ss and ff)
-     - built; leakage_settled 0.84 % at tt and 0.002 % at ff (CI run of commit 9c01880). A copy of the tt deck
-       drifts 6.7 % from 1 us to 2 us of standby (schematic column), so the row now follows
-       the settling. power_up_clear met in 10 samples, at most 4.36 ns at ss and 2.71 ns at
+     - built; leakage_settled 0.84 % at tt and 0.002 % at ff (CI run of commit 9c01880). A
+       copy of the tt deck drifts 6.7 % from 1 us to 2 us of standby (schematic column), so
+       the row now follows the settling. power_up_clear met in 10 samples, at most 4.36 ns at ss and 2.71 ns at
        ff. With the clear path of the latch cut, pass 3 gives no figure
    * - DR15
      - medium

@@ -42,9 +42,10 @@ xselb SELB sel_reg VDD VSS sg13g2_inv_2
 
 * TIMING LATCH
 * END_TAP clears the latch, so a latch that powers up set ends its own access within one chain delay.
-* The clear is held back by three delay gates, about 1.05 ns at tt, so that LE stays open after
-* the amplifier, the mux leg and the data line have settled under the extracted bitline and
-* select wire (two gates left 0.156 ns of margin at ss_1p08V_m20C; three leave 0.61 ns).
+* The clear is held back by three delay gates so that LE stays open after the amplifier, the mux
+* leg and the data line have settled under the extracted bitline and select wire. LE is open
+* 1.20 ns at tt and 1.44 ns at ss_1p08V_m20C, where Q settles 0.61 ns before it closes (trim
+* bench); with two gates that margin was 0.156 ns.
 xend end_n end_tap VDD VSS sg13g2_inv_2
 xclear_delay1 clear_d1 end_tap VDD VSS sg13g2_dlygate4sd3_1
 xclear_delay2 clear_d2 clear_d1 VDD VSS sg13g2_dlygate4sd3_1

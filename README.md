@@ -74,19 +74,21 @@ amplifier inputs and precharge, 9.3 nA or 4.4 %) and the 256 cells with their ac
 whose cell meets the read stability row itself (pull-down 0.45/0.13 um, cell ratio 3,
 reference_rsnm); against a 6T array with the same core and one access device the ratio is
 0.827 at tt and 0.692 at ff. Second seed bases (`--seed 1`): rsnm 102.1 mV at ff and wtv
-282.1 mV at ss (schematic, before this run); sa_offset 7.77 mV at ff; sae_split 489.9 mV at
-sf and write_window 2 in every sample (extracted column, the design of this run).
+282.1 mV at ss (schematic cell, before commit 295599c); sa_offset 7.77 mV at ff; sae_split
+489.9 mV at sf and write_window 2 in every sample (extracted column, the circuit of commit
+295599c, before the third gate in the latch clear, which acts after the amplifier decides).
 
 The checkerboard took about 75 minutes a corner in that run, and the whole of .ci/run about
 123 minutes on eight cores, while the machine also ran two tight-tolerance access runs and
-model bench runs for most of that time, so both times read long. On an idle machine the
-previous whole run took 88 minutes with the checkerboard at 48 to 53 minutes a corner. The
-checkerboard is the longest run and starts first; five of them hold five cores for most of
-the run, so the 30-minute aim is out of reach while each of the five corners takes one core
-for 50 minutes. The checkerboard and the access bench integrate with gear steps at reltol
-5e-4, the window and trim benches with gear steps, the decode bench with gear steps at
-reltol 5e-4, and the power bench with damped trapezoidal steps. The access bench's settings
-agree with a tight-tolerance reference run within 1.7 % (design notes).
+model bench runs for most of that time, so both times read long. The previous whole run, of
+commit 295599c, took 88 minutes with the checkerboard at 48 to 53 minutes a corner, and
+shared the machine only for its first 15 minutes. The checkerboard is the longest run and
+starts first; five of them hold five cores for most of the run, so the 30-minute aim is out
+of reach while each of the five corners takes one core for 50 minutes. The checkerboard and
+the access bench integrate with gear steps at reltol 5e-4, the window, trim and standby
+benches with gear steps, the decode bench with gear steps at reltol 5e-4, the power bench
+with damped trapezoidal steps and the leakage bench with trapezoidal steps. The access
+bench's settings agree with a tight-tolerance reference run within 1.7 % (design notes).
 
 ## Drawn slice
 
