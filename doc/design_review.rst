@@ -217,3 +217,9 @@ simulates the extracted netlist of the drawn column slice, unless it names anoth
      - built; the access bench now uses gear steps at reltol 5e-4, after damped trapezoidal
        steps stopped at ff and fs at 85 C; within 1.7 % of the reference at tt_1p20V_27C and
        ss_1p08V_m20C (extracted column)
+   * - DR17
+     - medium
+     - README gave the VDDA standby current as the macro's and did not tie VDDA to VDD.
+     - README states VDDA only, CLK stopped, and one rail.
+     - README
+     - written; VDD standby current not measured

@@ -6,7 +6,8 @@ xenable enable EN VDD VSS sg13g2_buf_2
 xtie reset_off VDD VSS sg13g2_tiehi
 
 * INPUT REGISTERS
-* A register reloads its own output while EN is low, so the clock can run freely in standby.
+* A register reloads its own output while EN is low, so a running clock keeps the state. It
+* still switches the clock buffer and every register on VDD, so standby means CLK stopped.
 xhold_we we_next we_reg WE enable VDD VSS sg13g2_mux2_1
 xreg_we we_reg clock we_next reset_off VDD VSS sg13g2_dfrbpq_1
 xhold_a0 a0_next sel_reg A0 enable VDD VSS sg13g2_mux2_1

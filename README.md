@@ -41,7 +41,7 @@ The source column says which.
 | checkerboard | 512 bits | 512 at every corner | extracted column |
 | access_time | at most 6 ns | 4.51 ns at ss_1p08V_m20C, 85 C (tt 2.87 ns) | extracted column |
 | access_time_cold (stretch) | at most 4 ns | 3.42 ns at tt, 1.08 V, -20 C | extracted column |
-| standby_leakage | at most 1 uA | 0.213 uA at ff_1p32V_85C | extracted column |
+| standby_leakage, VDDA only | at most 1 uA | 0.213 uA at ff_1p32V_85C, EN and CLK low | extracted column |
 | leakage_vs_6t (stretch) | at most 0.8 | 0.446 at tt_1p20V_27C (0.827 against the same core) | extracted column |
 | rsnm, mean - 3 sigma, 1.08 V | at least 60 mV | 105.6 mV at ff_1p32V_85C, 40 samples | schematic cell |
 | wtv, mean - 3 sigma | at least 200 mV | 261.9 mV at ss_1p08V_m20C, 40 samples | schematic cell |
@@ -68,15 +68,21 @@ That row is removed in the commit after 9c01880, which has not been through a wh
 Every row above was met. The model, the self-test and the datasheet are the open items on
 signoff/pending.
 
-Standby leakage at ff_1p32V_85C splits into the 16 column peripheries (write drivers,
+Standby leakage is the current that the macro draws from VDDA with EN and CLK low. At
+ff_1p32V_85C it splits into the VDDA share of the 16 column peripheries (write drivers,
 amplifier inputs and precharge, 9.3 nA or 4.4 %) and the 256 cells with their access stacks
-(204 nA, 0.80 nA a cell). The stretch row leakage_vs_6t compares the array with a 6T array
-whose cell meets the read stability row itself (pull-down 0.45/0.13 um, cell ratio 3,
-reference_rsnm); against a 6T array with the same core and one access device the ratio is
-0.827 at tt and 0.692 at ff. Second seed bases (`--seed 1`): rsnm 102.1 mV at ff and wtv
-282.1 mV at ss (schematic cell, before commit 295599c); sa_offset 7.77 mV at ff; sae_split
-489.9 mV at sf and write_window 2 in every sample (extracted column, the circuit of commit
-295599c, before the third gate in the latch clear, which acts after the amplifier decides).
+(204 nA, 0.80 nA a cell). VDD must stay on in standby, because the wordline drivers and the
+PRE_N buffer that hold the wordlines low and the precharge on run from it. The current that
+VDD draws in standby (column peripheries, control, decoder and wordline drivers, output
+latches) is not in that figure, and no bench of the project measures it.
+
+The stretch row leakage_vs_6t compares the array with a 6T array whose cell meets the read
+stability row itself (pull-down 0.45/0.13 um, cell ratio 3, reference_rsnm); against a 6T
+array with the same core and one access device the ratio is 0.827 at tt and 0.692 at ff.
+Second seed bases (`--seed 1`): rsnm 102.1 mV at ff and wtv 282.1 mV at ss (schematic cell,
+before commit 295599c); sa_offset 7.77 mV at ff; sae_split 489.9 mV at sf and write_window 2
+in every sample (extracted column, the circuit of commit 295599c, before the third gate in the
+latch clear, which acts after the amplifier decides).
 
 The checkerboard took about 75 minutes a corner in that run, and the whole of .ci/run about
 123 minutes on eight cores, while the machine also ran two tight-tolerance access runs and
@@ -117,7 +123,7 @@ Area does not gate.
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | input | rising edge samples EN, WE, A and D and starts an access |
-| EN | input | access enable; the macro is in standby while it is low |
+| EN | input | access enable; the macro is in standby while it is low. The standby figures hold with CLK stopped, and a clock that runs while EN is low adds the switching current of the clock buffer and the input registers on VDD |
 | WE | input | 1 writes D, 0 reads into Q |
 | A[4:0] | input | A[4:1] selects the row, A[0] the column of each pair |
 | D[7:0] | input | write data |
@@ -126,6 +132,10 @@ Area does not gate.
 | VDD | supply | periphery |
 | VDDA | supply | array cells and bitline precharge |
 | VSS | ground | common ground and substrate |
+
+VDDA must be at the same voltage as VDD (one rail, 1.08 to 1.32 V), and every figure in this
+README holds only so. With the two apart the read margin (VDD above VDDA) and the write trip
+voltage (VDD below VDDA) fall below the specification's limits.
 
 The subcircuit is `sram32x8` in spice/sram32x8.spice, with the ports in the order CLK EN WE
 A0..A4 D0..D7 Q0..Q7 TRIM0 TRIM1 VDD VDDA VSS.
