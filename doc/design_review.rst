@@ -221,5 +221,5 @@ simulates the extracted netlist of the drawn column slice, unless it names anoth
      - medium
      - README gave the VDDA standby current as the macro's and did not tie VDDA to VDD.
      - README states VDDA only, CLK stopped, and one rail.
-     - README
+     - no bench (words only)
      - written; VDD standby current not measured

@@ -134,8 +134,9 @@ Area does not gate.
 | VSS | ground | common ground and substrate |
 
 VDDA must be at the same voltage as VDD (one rail, 1.08 to 1.32 V), and every figure in this
-README holds only so. With the two apart the read margin (VDD above VDDA) and the write trip
-voltage (VDD below VDDA) fall below the specification's limits.
+README holds only so. With the two at opposite ends of that range the read margin (VDD at
+1.32 V over VDDA at 1.08 V) and the write trip voltage (VDD at 1.08 V under VDDA at 1.32 V)
+fall below the specification's limits. No bench of the project runs the two supplies apart.
 
 The subcircuit is `sram32x8` in spice/sram32x8.spice, with the ports in the order CLK EN WE
 A0..A4 D0..D7 Q0..Q7 TRIM0 TRIM1 VDD VDDA VSS.
